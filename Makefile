@@ -1,0 +1,66 @@
+# ---------------------------------------------------------------------------
+# Makefile  Build, typical benches and tests of the trimmed comparator
+# ---------------------------------------------------------------------------
+
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
+CONFIGS   := $(wildcard signoff/*.toml)
+CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES   := iq delay offset wakeup trim function common_mode
+LOGIC_RUN ?= build/logic/bench
+export TMPDIR ?= /tmp
+
+.PHONY: all cosim tables typical test pytest logic-bench signoff clean
+
+all: cosim tables typical
+
+# ---------------------------------------------------------------------------
+# Trim state machine for d_cosim
+# ---------------------------------------------------------------------------
+# vlnggen names its output after a .v source only, so the .sv build lands in
+# a file called .so. Its exit status is 0 even when Verilator fails, so the
+# rename is what turns a failed build into a failed target.
+
+cosim: build/cosim/trim_sar_cosim.so
+
+build/cosim/trim_sar_cosim.so: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && { ngspice vlnggen -- -j 2 --top-module trim_sar_cosim ../../rtl/trim_sar.sv ../../rtl/trim_sar_cosim.sv > vlnggen.log 2>&1 && mv .so trim_sar_cosim.so || { cat vlnggen.log; exit 1; }; }
+
+# ---------------------------------------------------------------------------
+# gm/ID tables
+# ---------------------------------------------------------------------------
+
+tables:
+	$(PYTHON) -m fumtrim.gmid
+
+# ---------------------------------------------------------------------------
+# Typical benches, one corner, no mismatch
+# ---------------------------------------------------------------------------
+
+typical: cosim
+	for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim signoff/comparator.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# ---------------------------------------------------------------------------
+# Tests
+# ---------------------------------------------------------------------------
+
+test: cosim pytest logic-bench signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+logic-bench:
+	mkdir -p $(LOGIC_RUN)
+	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_RUN)/trim_sar_tb.vvp tb/trim_sar_tb.sv rtl/trim_sar.sv
+	vvp -N $(LOGIC_RUN)/trim_sar_tb.vvp +sweep +start=alternate
+	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_RUN)/trim_sar_reset_tb.vvp tb/trim_sar_reset_tb.sv rtl/trim_sar.sv
+	vvp -N $(LOGIC_RUN)/trim_sar_reset_tb.vvp
+
+signoff:
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+clean:
+	rm -rf build

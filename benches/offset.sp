@@ -1,0 +1,63 @@
+* offset.sp  Offset and hysteresis from up and down DC sweeps
+* offset.sp  Offset and hysteresis from up and down DC sweeps
+* ---------------------------------------------------------------------------
+.include ../cells/comparator.spice
+.param vdd=1.8 vcm=0.9
+
+* supplies
+VDD     vdd   0  {vdd}
+VBENCH  vdd_b 0  {vdd}
+
+* reference mirror
+IREF    pref  0  1u
+XMB1    pref  pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2    ibias pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* differential input through 1 kOhm
+VCM     inn_s 0      {vcm}
+VID     inp_s inn_s  0
+RIP     inp_s inp    1k
+RIN     inn_s inn    1k
+
+* controls at code 16
+VPD     pd    0  0
+VT4     t4    0  {vdd}
+VT3     t3    0  0
+VT2     t2    0  0
+VT1     t1    0  0
+VT0     t0    0  0
+VSE     se    0  0
+
+XDUT vdd 0 inp inn ibias pd t4 t3 t2 t1 t0 se out comparator
+XL1  out 0 0 vdd_b vdd_b load1 sky130_fd_sc_hd__inv_1
+XL2  out 0 0 vdd_b vdd_b load2 sky130_fd_sc_hd__inv_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* coarse, 1 mV over +-15 mV
+* Vectors live in their own plot, so each result is kept in a variable.
+dc VID -15m 15m 1m
+let half = v(vdd)[0] / 2
+set half = "$&half"
+meas dc coarse_up when v(out)=$half rise=1
+let lo = coarse_up - 0.5m
+let hi = coarse_up + 0.5m + 1u
+set up_lo = "$&lo"
+set up_hi = "$&hi"
+dc VID 15m -15m -1m
+meas dc coarse_down when v(out)=$half fall=1
+let lo = coarse_down - 0.5m - 1u
+let hi = coarse_down + 0.5m + 1u
+set down_lo = "$&lo"
+set down_hi = "$&hi"
+
+* fine, 20 uV over +-0.5 mV around each crossing
+dc VID $up_lo $up_hi 20u
+wrdata offset_up.dat v(out)
+dc VID $down_hi $down_lo -20u
+wrdata offset_down.dat v(out)
+.endc
+.end

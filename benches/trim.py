@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# trim.py  Live trim search, then offset at three common modes
+# ---------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from fumtrim import offset, worst, waves
+
+SEARCH_SUPPLY = 1.8
+SEARCH_TEMP = 27
+READ_AT = 3.65e-3
+FINE_STEP = 20e-6
+FINE_SPAN = 1e-3
+
+DECK = """\
+* trim.sp  Live trim search and held-code offset sweeps
+.include {header}
+.include {netlist}
+.include {root}/cells/comparator.spice
+.param supply={search_supply} vcm=0.9 b4=0 b3=0 b2=0 b1=0 b0=0
+
+* supplies
+VDD     vdd   0  {{supply}}
+VBENCH  vdd_b 0  {{supply}}
+
+* reference mirror
+IREF    pref  0  1u
+XMB1    pref  pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2    ibias pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* inputs shorted through 1 kOhm during the search
+VCM     inn_s 0      {{vcm}}
+VID     inp_s inn_s  0
+RIP     inp_s inp    1k
+RIN     inn_s inn    1k
+VPD     pd    0      0
+
+* 5 kHz clock, reset across the first edge, start at 350 us
+VCLK    clk   0  pulse(0 {{supply}} 100u 10n 10n 100u 200u)
+VRST    rst_n 0  pwl(0 0 250u 0 250.01u {{supply}})
+VSTART  start 0  pwl(0 0 350u 0 350.01u {{supply}})
+
+* trim state machine, bit order in rtl/trim_sar_cosim.sv
+Alogic_in  [clk rst_n start out] [clk_d rst_n_d start_d cmp_d] logic_in
+Asar       [clk_d rst_n_d start_d cmp_d]
++          [search_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d] trim_sar
+Alogic_out [search_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++          [search_a done trim4_a trim3_a trim2_a trim1_a trim0_a] logic_out
+.model logic_in  adc_bridge in_low={{0.3*supply}} in_high={{0.7*supply}}
+.model trim_sar  d_cosim simulation="{root}/build/cosim/trim_sar_cosim.so"
+.model logic_out dac_bridge out_low=0 out_high={{supply}} out_undef={{supply/2}}
++ t_rise=10n t_fall=10n
+
+* The cosim outputs fall to 0 at every later analysis, so the held code is
+* added by these sources once the search is over.
+VT4     trim4  trim4_a   {{supply*b4}}
+VT3     trim3  trim3_a   {{supply*b3}}
+VT2     trim2  trim2_a   {{supply*b2}}
+VT1     trim1  trim1_a   {{supply*b1}}
+VT0     trim0  trim0_a   {{supply*b0}}
+VSE     search search_a  0
+
+XDUT vdd 0 inp inn ibias pd trim4 trim3 trim2 trim1 trim0 search out comparator
+XL1  out 0 0 vdd_b vdd_b load1 sky130_fd_sc_hd__inv_1
+XL2  out 0 0 vdd_b vdd_b load2 sky130_fd_sc_hd__inv_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* live search at the trim condition
+option temp={search_temp}
+tran 1u {stop}
+let half = {search_supply} / 2
+meas tran done_v find v(done) at={read_at}
+meas tran p4 find v(trim4) at={read_at}
+meas tran p3 find v(trim3) at={read_at}
+meas tran p2 find v(trim2) at={read_at}
+meas tran p1 find v(trim1) at={read_at}
+meas tran p0 find v(trim0) at={read_at}
+let done_bit = done_v gt half
+let b4 = p4 gt half
+let b3 = p3 gt half
+let b2 = p2 gt half
+let b1 = p1 gt half
+let b0 = p0 gt half
+let code = 16 * b4 + 8 * b3 + 4 * b2 + 2 * b1 + b0
+print done_bit code
+set b4 = "$&b4"
+set b3 = "$&b3"
+set b2 = "$&b2"
+set b1 = "$&b1"
+set b0 = "$&b0"
+
+* held code at the corner's supply and temperature
+option temp={temp}
+alterparam supply = {vdd}
+alterparam b4 = $b4
+alterparam b3 = $b3
+alterparam b2 = $b2
+alterparam b1 = $b1
+alterparam b0 = $b0
+{sweeps}
+.endc
+.end
+"""
+
+SWEEP = """
+* common mode {label}
+alterparam vcm = {vcm}
+reset
+dc VID -15m 15m 1m
+meas dc up_{label} when v(out)={half} rise=1
+let lo = up_{label} - 0.5m
+let hi = up_{label} + 0.5m + 1u
+set up_lo = "$&lo"
+set up_hi = "$&hi"
+dc VID 15m -15m -1m
+meas dc down_{label} when v(out)={half} fall=1
+let lo = down_{label} - 0.5m - 1u
+let hi = down_{label} + 0.5m + 1u
+set down_lo = "$&lo"
+set down_hi = "$&hi"
+dc VID $up_lo $up_hi 20u
+wrdata trim_{label}_up.dat v(out) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(search)
+dc VID $down_hi $down_lo -20u
+wrdata trim_{label}_down.dat v(out) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(search)
+"""
+
+
+def common_modes(vdd):
+    return {"cm01": 0.1, "cm09": 0.9, "cmhi": round(vdd - 0.1, 6)}
+
+
+def held_pins_agree(path, code, vdd):
+    """True when every point of a sweep drives TRIM at the code and SEARCH low."""
+    names = [f"v(trim{bit})" for bit in range(5)] + ["v(search)"]
+    columns = waves.read(path, names)
+    for bit in range(5):
+        level = columns[f"v(trim{bit})"]
+        wanted = vdd * ((code >> bit) & 1)
+        if (abs(level - wanted) > 0.05 * vdd).any():
+            return False
+    return bool((abs(columns["v(search)"]) < 0.05 * vdd).all())
+
+
+def main():
+    root = Path.cwd()
+    run = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    modes = common_modes(vdd)
+
+    sweeps = "".join(SWEEP.format(label=label, vcm=vcm, half=vdd / 2) for label, vcm in modes.items())
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+                       search_supply=SEARCH_SUPPLY, search_temp=SEARCH_TEMP, temp=temp, vdd=vdd,
+                       stop=READ_AT + 50e-6, read_at=READ_AT, sweeps=sweeps)
+    (run / "trim.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run, capture_output=True, text=True)
+    (run / "trim.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        sys.exit(f"ngspice exited with {done.returncode}; see {run / 'trim.log'}")
+
+    found = dict(line.split(" = ") for line in done.stdout.splitlines() if line.startswith(("done_bit = ", "code = ")))
+    if float(found.get("done_bit", 0)) != 1:
+        sys.exit("the trim search never raised done")
+    code = int(float(found["code"]))
+    print(f"code = {code}")
+
+    # offsets at the held code
+    offsets = {}
+    for label in modes:
+        up, down = run / f"trim_{label}_up.dat", run / f"trim_{label}_down.dat"
+        for path in (up, down):
+            if not held_pins_agree(path, code, vdd):
+                sys.exit(f"{path.name}: TRIM or SEARCH pins differ from code {code}")
+        crossings = [offset.sweep_crossing(path, vdd, direction, FINE_STEP, FINE_SPAN)
+                     for path, direction in ((up, "up"), (down, "down"))]
+        vos, hyst = offset.offset_pair(*crossings)
+        offsets[label] = vos
+        print(f"vos_{label}_mv = {vos * 1e3:.4f}")
+        print(f"hyst_{label}_mv = {hyst * 1e3:.4f}")
+
+    print(f"vos_trim_mv = {abs(offsets['cm09']) * 1e3:.4f}")
+    largest, _ = worst.largest_magnitude(list(offsets.values()))
+    print(f"vos_trim_all_mv = {abs(largest) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# cmp_trimdac.py  Types out the trim DAC netlist
+# ---------------------------------------------------------------------------
+"""Writes cells/cmp_trimdac.spice. Run from the project root: python3 cells/cmp_trimdac.py"""
+
+from pathlib import Path
+
+UNIT = "W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58"
+SWITCH = "W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42"
+INV_P = "W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26"
+INV_N = "W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42"
+REFERENCE_UNITS = 10
+BITS = 5
+
+HEADER = """\
+* ---------------------------------------------------------------------------
+* cmp_trimdac.spice  Offset-binary trim current DAC
+* ---------------------------------------------------------------------------
+* Typed out by cells/cmp_trimdac.py, which holds the sizes; edit there.
+* A set bit sinks 2^k units from FA and a clear bit from FB. One fixed unit
+* always sinks from FB, so code 16 gives zero. While SEARCH is high one more
+* unit sinks from FB, which raises the trip point by half a step.
+
+.subckt cmp_trimdac VDD VSS VBT PD FA FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH
+"""
+
+
+def lines():
+    out = [HEADER]
+
+    out.append("* reference, 10 units in a diode")
+    out.append("XMPR  DL   VBT  VDD  VDD  sky130_fd_pr__pfet_01v8 W=1.6  L=1    nf=1 ad=0.464 as=0.464 pd=3.78  ps=3.78   "
+               "$ 1.6/100 of the VBT diode, set for a 0.75 mV step at the trim condition")
+    for index in range(REFERENCE_UNITS):
+        note = "   $ unit cell, 16 um2 for 2 % current sigma" if index == 0 else ""
+        out.append(f"XMR{index:<2d} DL   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}{note}")
+    out.append("XMRP  DL   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ park DL at VSS")
+    out.append("")
+
+    for bit in reversed(range(BITS)):
+        out.append(f"* bit {bit}, {2 ** bit} units")
+        for index in range(2 ** bit):
+            out.append(f"XMU{bit}_{index:<2d} B{bit}   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
+        out.append(f"XMSA{bit} B{bit}   T{bit}B  FA   VDD  sky130_fd_pr__pfet_01v8 {SWITCH}   $ PMOS, since FA sits near VDD")
+        out.append(f"XMSB{bit} B{bit}   TRIM{bit} FB   VDD  sky130_fd_pr__pfet_01v8 {SWITCH}")
+        out.append(f"XMIP{bit} T{bit}B  TRIM{bit} VDD  VDD  sky130_fd_pr__pfet_01v8 {INV_P}")
+        out.append(f"XMIN{bit} T{bit}B  TRIM{bit} VSS  VSS  sky130_fd_pr__nfet_01v8 {INV_N}")
+        out.append("")
+
+    out.append("* fixed unit")
+    out.append(f"XMUF  FB   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
+    out.append("")
+    out.append("* search half step")
+    out.append(f"XMUS  BS   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
+    out.append(f"XMSSB BS   SB   FB   VDD  sky130_fd_pr__pfet_01v8 {SWITCH}")
+    out.append(f"XMSSD BS   SEARCH VDD VDD  sky130_fd_pr__pfet_01v8 {SWITCH}   $ dump to VDD while idle")
+    out.append(f"XMISP SB   SEARCH VDD VDD  sky130_fd_pr__pfet_01v8 {INV_P}")
+    out.append(f"XMISN SB   SEARCH VSS VSS  sky130_fd_pr__nfet_01v8 {INV_N}")
+    out.append("")
+    out.append(".ends cmp_trimdac")
+    return out
+
+
+if __name__ == "__main__":
+    Path(__file__).with_name("cmp_trimdac.spice").write_text("\n".join(lines()) + "\n")
