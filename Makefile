@@ -10,7 +10,7 @@ BENCHES   := iq delay offset wakeup trim function common_mode
 LOGIC_RUN ?= build/logic/bench
 export TMPDIR ?= /tmp
 
-.PHONY: all cosim tables typical test pytest logic-bench signoff clean
+.PHONY: all cosim tables sizing typical test pytest logic-bench logic-reset signoff clean
 
 all: cosim tables typical
 
@@ -31,8 +31,15 @@ build/cosim/trim_sar_cosim.so: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 # gm/ID tables
 # ---------------------------------------------------------------------------
 
-tables:
+TABLES := $(foreach corner,tt ss_cold ss_hot ff_hot,$(foreach device,nfet_01v8 pfet_01v8,build/gmid/$(corner)_$(device).npz))
+
+tables: $(TABLES)
+
+$(TABLES) &: fumtrim/gmid.py signoff/comparator.limits.toml
 	$(PYTHON) -m fumtrim.gmid
+
+sizing: tables
+	$(PYTHON) -m fumtrim.sizing
 
 # ---------------------------------------------------------------------------
 # Typical benches, one corner, no mismatch
@@ -49,13 +56,16 @@ typical: cosim
 
 test: cosim pytest logic-bench signoff
 
-pytest:
+pytest: cosim tables
 	$(PYTHON) -m pytest -q tests
 
-logic-bench:
+logic-bench: logic-reset
 	mkdir -p $(LOGIC_RUN)
 	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_RUN)/trim_sar_tb.vvp tb/trim_sar_tb.sv rtl/trim_sar.sv
 	vvp -N $(LOGIC_RUN)/trim_sar_tb.vvp +sweep +start=alternate
+
+logic-reset:
+	mkdir -p $(LOGIC_RUN)
 	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_RUN)/trim_sar_reset_tb.vvp tb/trim_sar_reset_tb.sv rtl/trim_sar.sv
 	vvp -N $(LOGIC_RUN)/trim_sar_reset_tb.vvp
 

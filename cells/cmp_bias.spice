@@ -39,7 +39,7 @@ XMNP4 VCN  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as
 
 * switch reference VREF, 0.1 uA
 XMPS5 VRS  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ series cut
-XMPB5 VREF VREF VRS  VRS  sky130_fd_pr__pfet_01v8 W=3    L=1.5  nf=1 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ pair L, 30x pair density: 50/50 at 0.9 V
+XMPB5 VREF VREF VRS  VRS  sky130_fd_pr__pfet_01v8 W=7    L=1.5  nf=1 ad=2.03  as=2.03  pd=14.58 ps=14.58  $ pair L, 13x pair density: 50/50 at 0.9 V
 XMNB5 VREF NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=8    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ one unit, 0.1 uA
 XMNP5 VREF PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ park VREF at VSS
 

@@ -1,0 +1,114 @@
+# fumtrim: trimmed rail-to-rail comparator for SKY130
+
+## 1 Design
+
+fumtrim is a continuous-time rail-to-rail comparator hard macro for the
+analog peripheral set of a low-power microcontroller. It is built from
+nfet_01v8 and pfet_01v8 only, runs from 1.62 V to 1.98 V over -40 C to 85 C,
+accepts inputs from 0.1 V to VDD - 0.1 V and draws under 6 uA. Its offset is
+trimmed once in production by a 5-bit SAR state machine that sets an
+offset-binary current DAC, at 0.9 V common mode, 1.8 V and 27 C.
+
+One tail current feeds a PMOS input pair. A current switch, whose gate sits
+one PMOS diode below VDD, hands that current to an NMOS pair as the common
+mode rises, so the two pairs share one tail and the 50/50 point lies at the
+trim common mode. Both pairs fold into a folded-cascode summing stage, whose
+single-ended output drives a starved inverter and an output inverter. The
+trim DAC sinks binary-weighted unit currents from either summing node.
+
+```
+            IBIAS  PD
+              |    |
+          +---v----v---+   NB VBP VBT VCP VCN VREF PDB
+          |  cmp_bias  |------------------------------+
+          +------------+                              |
+ INP --+  +---------------------------+  FA FB   +----v-----+ OUTS +---------+
+ INN --+->| cmp_core                  |--------->| cmp_fold |----->| cmp_out |--> OUT
+          |  cmp_input  (pairs, tail) |  GA GB   +----------+      +---------+
+TRIM4..0->|  cmp_trimdac (DAC)        |                          (2 x inv_1 load)
+SEARCH -->+---------------------------+
+```
+
+The cells are hand-written SPICE in `cells/`, one block a file, with the
+reason for each size beside the device. `cells/cmp_trimdac.spice` is typed
+out by `cells/cmp_trimdac.py`. The trim state machine is
+`rtl/trim_sar.sv`, run in ngspice through d_cosim with Verilator.
+
+## 2 Ports
+
+The top subcircuit `comparator` in `cells/comparator.spice` has the ports
+below, in this order.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| INP, INN | input | 0.1 V to VDD - 0.1 V |
+| IBIAS | input | 1 uA reference current, sunk by the macro |
+| PD | input | power-down, active high; OUT is held low and every branch is off |
+| TRIM4 .. TRIM0 | input | offset-binary trim code, 16 gives zero correction |
+| SEARCH | input | high during the trim search, adds half a step |
+| OUT | output | high when INP is above INN |
+
+## 3 Results
+
+The figures below come from the clean specification pass that
+`signoff run signoff/comparator.toml --only faults` made on this circuit,
+on the schematic with estimated wire loads (no block is drawn yet, so no
+figure is extracted). Rows that the specification marks E are therefore met
+on the schematic only.
+
+| Row | Limit | Result | Corners and samples |
+|---|---|---|---|
+| quiescent_current | 6 uA | 4.94 uA | tt, both output states |
+| delay | 3 us | 0.80 us | every corner, both edges |
+| offset_untrimmed | 10 mV either sign | -6.00 to +7.73 mV | 20 samples at tt, ss_cold, ff_hot, 27 C |
+| offset_trimmed | 1.5 mV | 0.45 mV | 20 samples at tt |
+| offset_trimmed_corners | 5 mV | 4.64 mV | 20 samples at every corner, 3 common modes |
+| wakeup | 5 us | 2.99 us | ss_cold |
+| function_typical | 0 errors | 0 | tt |
+| function_corners | 0 errors | 0 | every corner |
+| delay_stretch | 1.5 us | 0.80 us | every corner |
+| logic_reset | 0 unknown outputs | 0 | Icarus |
+
+The common_mode bench has no row. Its figures (from
+`signoff sim signoff/comparator.toml common_mode --corner C`) are given in
+the table below. At least 90 % of the tail reaches one pair or the other at
+every corner. The gm spread exceeds the plan's 15 % at tt and ss_cold.
+
+| Corner | Minimum tail share | 50/50 point | NMOS share at 0.9 V | gm spread |
+|---|---|---|---|---|
+| tt | 0.995 | 0.894 V | 0.53 | 19.7 % |
+| ss_cold | 0.911 | 0.574 V | 1.00 | 24.4 % |
+| ss_hot | 0.999 | 0.824 V | 0.84 | 10.1 % |
+| ff_hot | 1.001 | 1.190 V | 0.00 | 14.0 % |
+
+Rows and parts not met or not built are listed, with their reasons, in
+`signoff/pending`, which CI prints. They include the error-and-noise model,
+the drawn core, the OpenROAD flow of the state machine, the fast start of
+the trim DAC line and the datasheet.
+
+## 4 Sign-off
+
+The project needs `signoff` (version 1.6c), the sign-off command installed
+on the machine image. It runs every bench at the locked corners and mismatch
+samples and holds each figure to `signoff/comparator.limits.toml`, a copy of
+the locked limits. Only a run whose last line reads SIGNOFF PASS is signed
+off. While rows stand in `signoff/pending`, the run ends in SIGNOFF OPEN.
+
+## 5 Set-up and use
+
+Two commands do all the set-up on a fresh machine with the PDK and tools of
+the machine image.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the d_cosim library and the gm/ID tables, and runs every bench at tt |
+| `make test` | runs pytest, the Icarus benches of the state machine and `signoff run` on each configuration |
+
+`.ci/run` installs the system and Python packages that these use and calls
+`make test`. `make sizing` prints every device with its gm/ID, |VGS|,
+vdsat and mismatch at tt and ss_cold, read from the tables. The
+specification names numpy and scipy for sizing. Only numpy is needed so
+far, so scipy is not installed.
+
+The time of a whole CI run with `-j 2` is not measured yet.
