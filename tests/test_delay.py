@@ -2,7 +2,6 @@
 # test_delay.py  Tests of the delay extractor
 # ---------------------------------------------------------------------------
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -70,18 +69,6 @@ def step_transient(rise=RISE_DELAY, fall=FALL_DELAY, trip=TRIP, seed=3):
 def edges_of(columns, trip=TRIP):
     return delay.edge_delays(columns["time"], columns["v(inp)"],
                              columns["v(inn)"], columns["v(out)"], VDD, trip)
-
-
-def run_deck(deck, folder):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the PATH, so the deck cannot run"
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert "error" not in log.lower(), log
 
 
 def figures(text):
@@ -241,7 +228,7 @@ def test_missing_column_fails(tmp_path, capsys):
     assert "v(inn)" in capsys.readouterr().err
 
 
-def test_command_on_ngspice_transient(tmp_path):
+def test_command_on_ngspice_transient(tmp_path, run_deck):
     run_deck(CASES / "delay_pwl.cir", tmp_path)
     command = [sys.executable, "-m", "fumtrim.delay", "--vdd", "1.8",
                "--trip", "0.4e-3", str(tmp_path / "delay_steps.txt")]

@@ -2,7 +2,6 @@
 # test_offset.py  Tests of the wrdata reader and offset extractor
 # ---------------------------------------------------------------------------
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -56,18 +55,6 @@ def sweep_files(tmp_path):
     return up, down
 
 
-def run_deck(deck, folder):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the PATH, so the deck cannot run"
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert "error" not in log.lower(), log
-
-
 # ---------------------------------------------------------------------------
 # Reader
 # ---------------------------------------------------------------------------
@@ -81,7 +68,7 @@ def test_reader_round_trip(tmp_path):
     assert np.allclose(table["v(out)"], y, rtol=1e-8, atol=1e-30)
 
 
-def test_reader_reads_ngspice_output(tmp_path):
+def test_reader_reads_ngspice_output(tmp_path, run_deck):
     run_deck(CASES / "offset_tanh.cir", tmp_path)
     up   = waves.read(tmp_path / "offset_up.txt", ("v-sweep", "v(out)"))
     down = waves.read(tmp_path / "offset_down.txt", ("v-sweep", "v(out)"))
@@ -327,7 +314,7 @@ def test_command_fails_on_bad_prefix(sweep_files, capsys):
     assert "prefix" in capsys.readouterr().err
 
 
-def test_command_on_ngspice_sweeps(tmp_path):
+def test_command_on_ngspice_sweeps(tmp_path, run_deck):
     run_deck(CASES / "offset_tanh.cir", tmp_path)
     command = [sys.executable, "-m", "fumtrim.offset",
                *arguments(tmp_path / "offset_up.txt",
