@@ -102,7 +102,7 @@ the machine image.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the d_cosim library and the gm/ID tables, and runs every bench at tt |
+| `make` | builds the d_cosim library and the gm/ID tables, and runs every bench at tt without mismatch, printing its figures and rows; it judges nothing |
 | `make test` | runs pytest, the Icarus benches of the state machine and `signoff run` on each configuration |
 
 `.ci/run` installs the system and Python packages that these use and calls
@@ -111,4 +111,4 @@ vdsat and mismatch at tt and ss_cold, read from the tables. The
 specification names numpy and scipy for sizing. Only numpy is needed so
 far, so scipy is not installed.
 
-The time of a whole CI run with `-j 2` is not measured yet.
+A whole run of `.ci/run` on a fresh clone took 543 s on 8 cores, with 436 s of it in the specification check (the final CI run of this version, which prints its own time). The time of a whole CI run with `-j 2` is not measured yet.
