@@ -4,6 +4,8 @@
 
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
+# extra flags of signoff run, for instance SIGNOFF_FLAGS="-j 2" for a two-core timing
+SIGNOFF_FLAGS ?=
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES   := iq delay offset wakeup trim function common_mode
@@ -72,7 +74,7 @@ logic-reset:
 	vvp -N $(LOGIC_RUN)/trim_sar_reset_tb.vvp
 
 signoff:
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	for config in $(CONFIGS); do $(SIGNOFF) run $(SIGNOFF_FLAGS) $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -43,13 +43,25 @@ dc VID -15m 15m 1m
 let half = v(vdd)[0] / 2
 set half = "$&half"
 meas dc coarse_trip when v(out)=$half rise=1
-let lo = coarse_trip - 0.5m
-let hi = coarse_trip + 0.5m + 1u
+* two more fine points each side: meas misplaces a crossing that falls in
+* the first interval of a sweep (seen: 7.9 mV for a crossing at 13.01 mV)
+let lo = coarse_trip - 0.5m - 40u
+let hi = coarse_trip + 0.5m + 41u
 set lo = "$&lo"
 set hi = "$&hi"
 dc VID $lo $hi 20u
+let nfine = length(v(out))
+let window_ok = (v(out)[0] lt $half) * (v(out)[1] lt $half) * (v(out)[nfine - 1] gt $half)
+set window_ok = "$&window_ok"
 meas dc trip_v when v(out)=$half rise=1
 set trip = "$&trip_v"
+* a fine window that does not hold the crossing leaves no trip point, and the
+* delay extractor then fails for want of one
+if $window_ok = 0
+  echo "ERROR: fine window $lo to $hi does not hold the crossing"
+  shell rm -f trip.txt
+  quit
+end
 echo "$trip" > trip.txt
 
 * steps from the measured trip point

@@ -12,7 +12,7 @@
 .subckt comparator VDD VSS INP INN IBIAS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH OUT
 
 XBIAS VDD VSS IBIAS PD PDB NB VBP VBT VCP VCN VREF cmp_bias
-XCORE VDD VSS INP INN VBT VREF PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH FA FB GA GB cmp_core
+XCORE VDD VSS INP INN VBT NB VREF PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH FA FB GA GB cmp_core
 XFOLD VDD VSS VBP VCP VCN PD PDB FA FB GA GB OUTS cmp_fold
 XOUT  VDD VSS VBP NB PD PDB OUTS OUT cmp_out
 

@@ -33,18 +33,53 @@ specification run of ``signoff run --only faults``).
 3 Trim DAC gate line not recovered after power-down
 ---------------------------------------------------
 
-The DAC gate line is parked at VSS in power-down and is charged again by
-its own 2 nA unit currents, so it needs about 23 us to reach 90 % at tt.
-Decisions 5 mV from the static trip point at codes 0 and 31 are wrong for
-that long. No fix is built yet. A fast start that precharges the line to a
-replica level is listed in signoff/pending, and the project row
-wakeup_trimmed fails until it exists.
+The DAC gate line DL is parked at VSS in power-down and was charged again
+only by the reference's own 19 nA, so it needed about 23 us to reach 90 %
+at tt. Decisions 5 mV from the static trip point at codes 0 and 31 were
+wrong for that long (project row wakeup_trimmed, 999 us). Any diode at the
+unit cell's density and L = 8 um has a small-signal time constant near
+5.9 us, and DL with its 53 unit gates near 26 us, so the line needs an active
+fast start. Three fast starts were tried, each in a scratch deck of the
+whole comparator at tt, ss_cold, ss_hot and ff_hot that wakes it with every
+TRIM bit low and compares DL with its operating point.
+
+- First try: a source follower drives DL, and its gate X is the drain of
+  five replica units fed at the reference's density by 4 nA. It went into a
+  relaxation oscillation: DL swung between 0.03 and 0.55 V, and ended
+  140 mV low at tt and 290 mV low at ss_cold. X swings rail to rail at
+  nanoamperes, so it rises slowly and falls fast, and the 1 uA follower sink
+  could not pull DL down as fast as X fell.
+- Second try: a first phase ties X to a stack of a follower replica on a
+  short unit replica, which lands DL 60 to 90 mV high, then the servo runs.
+  It still oscillated: X was parked at VDD, so the follower slammed DL to
+  0.67 V at once, and the replica units, still on X, pulled the stack to
+  VSS. The narrow replica feed (W = 0.8 um) also gave twice the current of
+  half the reference feed (W = 1.6 um), so the replica ran at twice the
+  density.
+- Third try, built: X is parked at VSS, the stack replica runs at 1/2.5 of
+  the follower's density, which lands DL 10 to 30 mV low at every corner
+  (the safe side, where the servo's rate is bounded by the feed), ten
+  replica units are fed by a copy of the reference's feed PMOS, X carries
+  about 0.3 pF, and the sink is 2.4 uA, so the loop's unity-gain frequency
+  sits below the DL pole. DL is then within 4 mV of its operating point
+  from 2 us at all four corners. Pulling X to VSS at the end put 83 fC on
+  DL through the replica units leaving saturation (-12 mV), and cutting the
+  replica sources moved DL by +6 to +9 mV over 2 us. X is now pulled slowly
+  to VDD at the end, so the replica units stay saturated, and DL is within
+  2.5 mV of its operating point after the release at every corner. The
+  replica units then draw their 19 nA from VDD.
+
+With the fast start the wakeup bench gives twake_fine_us of 4.25 us at tt,
+3.77 us at ss_cold, 4.01 us at ss_hot and 3.03 us at ff_hot, and twake_us
+of 3.18, 3.37, 3.25 and 2.59 us (``signoff sim signoff/comparator.toml
+wakeup --corner C``). The quiescent current rose from 4.94 to 4.96 uA at tt
+(iq bench).
 
 4 Bench failures
 ----------------
 
-Three mistakes in the ngspice control language voided bench runs before
-any figure was taken.
+Four mistakes in the ngspice control language voided bench runs or their
+figures.
 
 - A vector made with ``let`` belongs to the plot of its analysis and is gone
   after the next analysis, so sweep limits came out empty. Each result is
@@ -55,3 +90,11 @@ any figure was taken.
 - A fine sweep whose stop value fell on its last point lost that point to
   rounding, and the offset extractor rightly refused the short sweep. Each
   sweep now ends 1 uV (5 % of a step) beyond its span.
+- ``meas ... when`` misplaces a crossing that falls in the first interval
+  of a sweep: a fine sweep from 13.00 mV whose output rose between its first
+  and second points gave 7.90 mV, outside the sweep. The wakeup bench had
+  taken that as the trip point at code 0. The wakeup and delay benches now
+  start their fine sweeps two points earlier and end them two points later,
+  and fail when the first two points are not below half of VDD or the last
+  is not above it. The offset and trim benches hand their fine sweeps to the
+  offset extractor, which interpolates every interval itself.

@@ -96,9 +96,11 @@ signoff/pending.
        ss_cold.
      - serious
      - Line currents raised to 1 uA (VBP) and 0.5 uA (VBT). The DAC line
-       fast start is not built.
-     - wakeup row (2.99 us at ss_cold); project row wakeup_trimmed at 5 mV.
-     - open for the DAC line
+       has a two-phase fast start: a replica stack lands it low, then a
+       follower servo fed at the reference's density settles it and opens.
+     - wakeup row (3.37 us at ss_cold); project row wakeup_trimmed at 5 mV
+       (3.77 us at ss_cold, 4.25 us at tt).
+     - covered
    * - DR-10
      - CI time on two cores exceeds its limit with 20 uV sweeps throughout.
      - serious
@@ -179,9 +181,9 @@ signoff/pending.
        because 20 mV of overdrive exceeds the DAC's whole range.
      - The wakeup bench also decides 5 mV either side of the static trip
        point at codes 0 and 31 and prints twake_fine_us.
-     - project row wakeup_trimmed, which fails now (the DAC line fast start
-       is not built).
-     - open
+     - project row wakeup_trimmed at tt and ss_cold, met once the DAC line
+       fast start was built (4.25 us and 3.77 us).
+     - fixed
    * - 2
      - A negative trimmed offset or model error passes a row that has only a
        maximum.

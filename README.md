@@ -14,7 +14,9 @@ one PMOS diode below VDD, hands that current to an NMOS pair as the common
 mode rises, so the two pairs share one tail and the 50/50 point lies at the
 trim common mode. Both pairs fold into a folded-cascode summing stage, whose
 single-ended output drives a starved inverter and an output inverter. The
-trim DAC sinks binary-weighted unit currents from either summing node.
+trim DAC sinks binary-weighted unit currents from either summing node. Its
+gate line has a fast start, a replica stack and then a follower servo, so
+the trimmed offset returns within the wake-up time after power-down.
 
 ```
             IBIAS  PD
@@ -84,8 +86,7 @@ every corner. The gm spread exceeds the plan's 15 % at tt and ss_cold.
 
 Rows and parts not met or not built are listed, with their reasons, in
 `signoff/pending`, which CI prints. They include the error-and-noise model,
-the drawn core, the OpenROAD flow of the state machine, the fast start of
-the trim DAC line and the datasheet.
+the drawn core, the OpenROAD flow of the state machine and the datasheet.
 
 ## 4 Sign-off
 
