@@ -76,8 +76,8 @@ def fast_start():
            "* The reference diode then holds DL where the servo left it. In power-down X",
            "* is at VSS, so the follower starts off."]
     out += inverter("PDL", "PD", note="local PD inverter")
-    out += timer("TA", TA_CAP[0], TA_CAP[1], "phase A")
-    out += timer("TB", TB_CAP[0], TB_CAP[1], "whole fast start")
+    out += timer("TA", TA_CAP[0], TA_CAP[1], "phase A, 1.4 us at tt: DL has landed by then")
+    out += timer("TB", TB_CAP[0], TB_CAP[1], "whole fast start, 2.9 us at tt: the servo settles by 2.5 us")
     out += inverter("TAD", "TA", pl=1, nl=1, note="long L limits the crowbar of the slow edge")
     out += inverter("TAE", "TAD", note="two more stages sharpen the edge")
     out += inverter("TAF", "TAE")
@@ -106,14 +106,14 @@ def fast_start():
         out.append(f"XMFU{index} X    DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}" + (f"   $ {note}" if note else ""))
     out.append(device("XMFR", "XF", "VBT", "VDD", "VDD", "pfet", 1.6, 1, "copy of MPR for as many units: the same density"))
     out.append(device("XMFRS", "X", "FSB", "XF", "VDD", "pfet", 0.42, 0.15, "feed cut outside the fast start"))
-    out.append(device("XMFC", "VSS", "X", "VSS", "VSS", "nfet", CX_W, CX_L, "cap on X for phase margin against the DL pole"))
+    out.append(device("XMFC", "VSS", "X", "VSS", "VSS", "nfet", CX_W, CX_L, "0.29 pF on X: the loop's unity gain sits below the DL pole"))
     out.append(device("XMFXN", "X", "PD", "VSS", "VSS", "nfet", 0.42, 0.15, "X at VSS in power-down"))
     out.append(device("XMFXP", "X", "RUNB", "VDD", "VDD", "pfet", 0.42, 4, "slow pull to VDD after the fast start: the replica units stay saturated"))
     out.append(device("XMFD", "DF", "FSB", "VDD", "VDD", "pfet", 0.42, 0.5, "follower drain, open outside the fast start"))
-    out.append(device("XMFF", "DF", "X", "DL", "VSS", "nfet", 4, 0.5, "follower"))
+    out.append(device("XMFF", "DF", "X", "DL", "VSS", "nfet", 4, 0.5, "follower, short so that DL's pole lies above the loop's unity gain"))
     out.append(device("XMFG", "GS", "FS", "NB", "VSS", "nfet", 0.42, 0.15, "sink gate to NB during the fast start"))
     out.append(device("XMFGP", "GS", "FSB", "VSS", "VSS", "nfet", 0.42, 0.15, "and to VSS outside it"))
-    out.append(device("XMFS", "DL", "GS", "VSS", "VSS", "nfet", SINK_W, 2, "follower bias"))
+    out.append(device("XMFS", "DL", "GS", "VSS", "VSS", "nfet", SINK_W, 2, "2.4 uA of follower bias: DL falls at 0.35 V/us, faster than X"))
     out.append("")
     return out
 

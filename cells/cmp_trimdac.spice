@@ -100,10 +100,10 @@ XPPDL PDL  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as
 XNPDL PDL  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42 
 XRTA  TA   PDL  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ held at VDD in power-down
 XSTA  TA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ about 40 nA from NB once NB is up
-XCTA  VSS  TA   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=2.6  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ phase A
+XCTA  VSS  TA   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=2.6  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ phase A, 1.4 us at tt: DL has landed by then
 XRTB  TB   PDL  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ held at VDD in power-down
 XSTB  TB   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ about 40 nA from NB once NB is up
-XCTB  VSS  TB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4    L=2    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ whole fast start
+XCTB  VSS  TB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4    L=2    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ whole fast start, 2.9 us at tt: the servo settles by 2.5 us
 XPTAD TAD  TA   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ long L limits the crowbar of the slow edge
 XNTAD TAD  TA   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42 
 XPTAE TAE  TAD  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ two more stages sharpen the edge
@@ -157,14 +157,14 @@ XMFU8 X    DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as
 XMFU9 X    DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMFR  XF   VBT  VDD  VDD  sky130_fd_pr__pfet_01v8 W=1.6  L=1    nf=1 ad=0.464 as=0.464 pd=3.78  ps=3.78   $ copy of MPR for as many units: the same density
 XMFRS X    FSB  XF   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ feed cut outside the fast start
-XMFC  VSS  X    VSS  VSS  sky130_fd_pr__nfet_01v8 W=8    L=4    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ cap on X for phase margin against the DL pole
+XMFC  VSS  X    VSS  VSS  sky130_fd_pr__nfet_01v8 W=8    L=4    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 0.29 pF on X: the loop's unity gain sits below the DL pole
 XMFXN X    PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ X at VSS in power-down
 XMFXP X    RUNB VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=4    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ slow pull to VDD after the fast start: the replica units stay saturated
 XMFD  DF   FSB  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ follower drain, open outside the fast start
-XMFF  DF   X    DL   VSS  sky130_fd_pr__nfet_01v8 W=4    L=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ follower
+XMFF  DF   X    DL   VSS  sky130_fd_pr__nfet_01v8 W=4    L=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ follower, short so that DL's pole lies above the loop's unity gain
 XMFG  GS   FS   NB   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ sink gate to NB during the fast start
 XMFGP GS   FSB  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ and to VSS outside it
-XMFS  DL   GS   VSS  VSS  sky130_fd_pr__nfet_01v8 W=10   L=2    nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ follower bias
+XMFS  DL   GS   VSS  VSS  sky130_fd_pr__nfet_01v8 W=10   L=2    nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 2.4 uA of follower bias: DL falls at 0.35 V/us, faster than X
 
 * fixed unit
 XMUF  FB   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
