@@ -53,24 +53,26 @@ below, in this order.
 
 ## 3 Results
 
-The figures below come from the clean specification pass that
-`signoff run signoff/comparator.toml --only faults` made on this circuit,
-on the schematic with estimated wire loads (no block is drawn yet, so no
+The figures below come from the specification check of
+`signoff run signoff/comparator.toml` in the 8-core CI run of this circuit
+(its table is `build/signoff/comparator/spec/table.md`), on the schematic
+with estimated wire loads (no block is drawn yet, so no
 figure is extracted). Rows that the specification marks E are therefore met
 on the schematic only.
 
 | Row | Limit | Result | Corners and samples |
 |---|---|---|---|
-| quiescent_current | 6 uA | 4.94 uA | tt, both output states |
+| quiescent_current | 6 uA | 4.96 uA | tt, both output states |
 | delay | 3 us | 0.80 us | every corner, both edges |
-| offset_untrimmed | 10 mV either sign | -6.00 to +7.73 mV | 20 samples at tt, ss_cold, ff_hot, 27 C |
+| offset_untrimmed | 10 mV either sign | -4.85 to +8.64 mV | 20 samples at tt, ss_cold, ff_hot, 27 C |
 | offset_trimmed | 1.5 mV | 0.45 mV | 20 samples at tt |
-| offset_trimmed_corners | 5 mV | 4.64 mV | 20 samples at every corner, 3 common modes |
-| wakeup | 5 us | 2.99 us | ss_cold |
+| offset_trimmed_corners | 5 mV | 3.47 mV | 20 samples at every corner, 3 common modes |
+| wakeup | 5 us | 3.37 us | ss_cold |
 | function_typical | 0 errors | 0 | tt |
 | function_corners | 0 errors | 0 | every corner |
 | delay_stretch | 1.5 us | 0.80 us | every corner |
 | logic_reset | 0 unknown outputs | 0 | Icarus |
+| wakeup_trimmed (project row) | 5 us | 4.25 us | tt and ss_cold (3.77 us), codes 0 and 31 at 5 mV |
 
 The common_mode bench has no row. Its figures (from
 `signoff sim signoff/comparator.toml common_mode --corner C`) are given in
@@ -112,4 +114,4 @@ vdsat and mismatch at tt and ss_cold, read from the tables. The
 specification names numpy and scipy for sizing. Only numpy is needed so
 far, so scipy is not installed.
 
-A whole run of `.ci/run` on a fresh clone took 543 s on 8 cores, with 436 s of it in the specification check (the final CI run of this version, which prints its own time). The time of a whole CI run with `-j 2` is not measured yet.
+A whole run of `.ci/run` on a fresh clone took 548 s on 8 cores, with 498 s of it in the specification check (the final 8-core CI run of this version, which prints its own time). The time of a whole CI run with `-j 2` is not measured yet.
