@@ -105,8 +105,9 @@ signoff/pending.
      - CI time on two cores exceeds its limit with 20 uV sweeps throughout.
      - serious
      - Coarse then fine sweeps (1 mV, then 20 uV over 1 mV).
-     - Whole CI run timed on 8 cores; the run with -j 2 is not measured yet.
-     - open
+     - Whole CI run timed on a fresh clone: 548 s on 8 cores, and 1709 s
+       with -j 2 on two cores (taskset -c 0,1).
+     - covered
    * - DR-11
      - Two stacked diodes do not fit 1.62 V at ss_cold.
      - minor
