@@ -11,7 +11,7 @@ from fumtrim import offset, worst, waves
 
 SEARCH_SUPPLY = 1.8
 SEARCH_TEMP = 27
-READ_AT = 3.65e-3
+READ_AT = 3.85e-3
 FINE_STEP = 20e-6
 FINE_SPAN = 1e-3
 
@@ -38,10 +38,10 @@ RIP     inp_s inp    1k
 RIN     inn_s inn    1k
 VPD     pd    0      0
 
-* 5 kHz clock, reset across the first edge, start at 350 us
+* 5 kHz clock, reset across the first edge, start at 260 us
 VCLK    clk   0  pulse(0 {{supply}} 100u 10n 10n 100u 200u)
 VRST    rst_n 0  pwl(0 0 250u 0 250.01u {{supply}})
-VSTART  start 0  pwl(0 0 350u 0 350.01u {{supply}})
+VSTART  start 0  pwl(0 0 260u 0 260.01u {{supply}})
 
 * trim state machine, bit order in rtl/trim_sar_cosim.sv
 Alogic_in  [clk rst_n start out] [clk_d rst_n_d start_d cmp_d] logic_in

@@ -17,6 +17,8 @@ module trim_sar (
 
   logic       cmp_meta;
   logic       cmp_sync;
+  logic       start_meta;
+  logic       start_sync;
   logic       start_last;
   logic       start_rise;
   logic [4:0] trial_bit;
@@ -37,17 +39,24 @@ module trim_sar (
   end
 
   // ---------------------------------------------------------------------------
-  // Start edge
+  // Start synchroniser and edge
   // ---------------------------------------------------------------------------
 
-  // start is driven by the tester between clock edges, so it gets one
-  // register for edge detection and no synchroniser.
+  // A tester may drive start from its own clock, so start gets the same two
+  // flops as the comparator before the edge detector fans it out.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) start_last <= 1'b0;
-    else        start_last <= start;
+    if (!rst_n) begin
+      start_meta <= 1'b0;
+      start_sync <= 1'b0;
+      start_last <= 1'b0;
+    end else begin
+      start_meta <= start;
+      start_sync <= start_meta;
+      start_last <= start_sync;
+    end
   end
 
-  assign start_rise = start & ~start_last;
+  assign start_rise = start_sync & ~start_last;
 
   // ---------------------------------------------------------------------------
   // Search

@@ -23,7 +23,7 @@ Vdd vdd 0 {vdd}
 * is held over the first rising clock edge at 0.1 ms.
 Vclk   clk   0 PULSE(0 {vdd} 100u 10n 10n 99.99u 200u)
 Vrst   rst_n 0 PWL(0 0 250u 0 250.01u {vdd})
-Vstart start 0 PWL(0 0 400u 0 400.01u {vdd})
+Vstart start 0 PWL(0 0 260u 0 260.01u {vdd})
 
 * ---------------------------------------------------------------------------
 * Comparator stand-in
@@ -57,7 +57,8 @@ Alogic_out [search_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 * Run
 * ---------------------------------------------------------------------------
 
-* The search ends 3.5 ms in (start seen at 0.5 ms, 15 cycles of trials).
+* The search ends 3.7 ms in (start seen at 0.3 ms, two edges of
+* synchroniser, 15 cycles of trials).
 .control
 tran 1u 4m 0 2u
 meas tran supply_level find v(vdd)   at=3.9m

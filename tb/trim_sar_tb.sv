@@ -22,6 +22,8 @@ module trim_sar_tb;
   localparam int  SWEEP_LIMIT_UV   = 10_000;
   localparam int  SWEEP_STEP_UV    = 250;
   localparam int  REPORT_LIMIT     = 20;
+  localparam int  START_EDGES      = 3;
+  localparam int  HALF_PERIOD      = 100_000;
 
   logic       clk   = 1'b0;
   logic       rst_n = 1'b0;
@@ -31,10 +33,12 @@ module trim_sar_tb;
   logic       done;
   logic [4:0] code;
 
-  int vos_uv   = 0;
-  int failures = 0;
-  int searches = 0;
-  int cycle    = 0;
+  int vos_uv     = 0;
+  int start_skew = 0;
+  bit skewed     = 1'b0;
+  int failures   = 0;
+  int searches   = 0;
+  int cycle      = 0;
 
   trim_sar dut (
     .clk    (clk),
@@ -102,8 +106,16 @@ module trim_sar_tb;
     searches++;
     held = (style == "held") || (style == "alternate" && searches % 2 == 0);
     vos_uv = vos;
-    next_cycle(1'b1);
-    check(search === 1'b1, "search rises at the first edge that sees start high");
+    if (skewed)
+      raise_start_skewed();
+    else begin
+      next_cycle(1'b1);
+      for (int edge_index = 1; edge_index < START_EDGES; edge_index++) begin
+        check(search === 1'b0, "search waits for the start synchroniser");
+        next_cycle(held);
+      end
+    end
+    check(search === 1'b1, "search rises at the third edge that sees start high");
     check(done === 1'b0, "done falls when a search starts");
 
     // trials
@@ -152,6 +164,28 @@ module trim_sar_tb;
       check(code === kept[4:0], "code held after the search");
     end
     vos_uv = vos;
+  endtask
+
+  // start rises start_skew ns from a clock edge, before it when negative.
+  // At a skew of 0 the edge may or may not see it, so one edge less is allowed.
+  task automatic raise_start_skewed();
+    int edges;
+
+    @(negedge clk);
+    #(HALF_PERIOD + start_skew);
+    start = 1'b1;
+    edges = 0;
+    while (search !== 1'b1 && edges <= START_EDGES) begin
+      @(posedge clk);
+      #1;
+      edges++;
+    end
+    if (start_skew == 0)
+      check(edges == START_EDGES || edges == START_EDGES - 1,
+            $sformatf("search rises %0d edges after start at the edge", edges));
+    else
+      check(edges == START_EDGES,
+            $sformatf("search rises %0d edges after start at a skew of %0d ns", edges, start_skew));
   endtask
 
   // start must fall before the next search can start
@@ -216,6 +250,9 @@ module trim_sar_tb;
     integer_option("vos2_uv", found, vos_second);
     if (!found)
       vos_second = vos_first;
+    integer_option("start_skew_ns", skewed, start_skew);
+    if (skewed && (start_skew <= -HALF_PERIOD || start_skew >= HALF_PERIOD))
+      $fatal(1, "+start_skew_ns must lie within half a clock period of the edge");
     integer_option("searches", found, count);
     if (!found)
       count = 1;

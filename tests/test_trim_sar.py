@@ -202,6 +202,15 @@ def test_start_rise_during_search_is_ignored(bench):
     assert [result["code"] for result in results] == [20]
 
 
+@pytest.mark.parametrize("skew_ns", [-99_999, -50_000, -1, 0, 1, 50_000, 99_999])
+@pytest.mark.parametrize("style, vos_uv", [("pulse", 3100), ("held", -5000)])
+def test_start_moved_across_clock_edge(bench, skew_ns, style, vos_uv):
+    results, failures = searches_of(simulate(bench, f"+vos_uv={vos_uv}", f"+start={style}",
+                                             f"+start_skew_ns={skew_ns}"))
+    assert failures == 0
+    assert [result["code"] for result in results] == [sar.final_code(vos_uv * 1e-6)]
+
+
 def test_bench_sweep_mode(bench):
     results, failures = searches_of(simulate(bench, "+sweep", "+start=alternate"))
     assert failures == 0
@@ -218,6 +227,8 @@ def test_bench_sweep_mode(bench):
     ["+vos_uv=3100"],
     ["+vos_uv=3100", "+start=level"],
     ["+vos_uv=3100", "+start=pulse", "+searches=two"],
+    ["+vos_uv=3100", "+start=pulse", "+start_skew_ns=100000"],
+    ["+vos_uv=3100", "+start=pulse", "+start_skew_ns=1us"],
 ])
 def test_bench_rejects_missing_or_garbled_options(bench, options):
     run = simulate(bench, *options)
@@ -236,6 +247,8 @@ BROKEN_SEARCHES = {
     "flipped_keep": ("(cmp_sync ? code & ~trial_bit : code)", "(cmp_sync ? code : code & ~trial_bit)"),
     # search restarted by a held start
     "level_start": ("if (start_rise) begin", "if (start) begin"),
+    # start fanned out without its synchroniser
+    "unsynchronised_start": ("assign start_rise = start_sync & ~start_last;", "assign start_rise = start & ~start_last;"),
     # done left high through the next search
     "sticky_done": ("        done      <= 1'b0;\n        code      <= CODE_MID;", "        code      <= CODE_MID;"),
 }
