@@ -111,7 +111,7 @@ the machine image.
 `.ci/run` installs the system and Python packages that these use and calls
 `make test`. `make sizing` prints every device with its gm/ID, |VGS|,
 vdsat and mismatch at tt and ss_cold, read from the tables. The
-specification names numpy and scipy for sizing. Only numpy is needed so
-far, so scipy is not installed.
+sizing code uses numpy. scipy is installed too, because the gm/ID table
+tests find the expected density of a synthetic table with its root finder.
 
 A whole run of `.ci/run` on a fresh clone took 548 s on 8 cores, with 498 s of it in the specification check (the final 8-core CI run of this version, which prints its own time). The same run on two cores, `SIGNOFF_FLAGS="-j 2" taskset -c 0,1 bash .ci/run` on a fresh clone of this version, took 1709 s, with 1653 s of it in the specification check.
