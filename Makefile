@@ -12,7 +12,7 @@ BENCHES   := iq delay offset wakeup trim function common_mode
 LOGIC_RUN ?= build/logic/bench
 export TMPDIR ?= /tmp
 
-.PHONY: all cosim tables sizing typical test pytest logic-bench logic-reset signoff clean
+.PHONY: all cosim tables sizing typical test pytest logic-bench logic-reset signoff long-record clean
 
 all: cosim tables typical
 
@@ -75,6 +75,26 @@ logic-reset:
 
 signoff:
 	for config in $(CONFIGS); do $(SIGNOFF) run $(SIGNOFF_FLAGS) $$config || exit 1; done
+
+# ---------------------------------------------------------------------------
+# Long mismatch record, outside CI
+# ---------------------------------------------------------------------------
+# signoff sim exits non-zero on a missed sample. The record lists the miss,
+# and a run that left no values fails in the record writer.
+
+RECORD_JOBS ?= 8
+RECORDS     := build/records
+OFFSET_RECORD := $(SIGNOFF) sim signoff/comparator.toml offset --corner tt,ss_cold,ff_hot --samples 200
+TRIM_RECORD   := $(SIGNOFF) sim signoff/comparator.toml trim --corner tt,ss_cold,ff_hot --samples 100
+
+long-record: cosim
+	-$(OFFSET_RECORD) -j $(RECORD_JOBS) --out $(RECORDS)/offset
+	-$(TRIM_RECORD) -j $(RECORD_JOBS) --out $(RECORDS)/trim
+	$(PYTHON) -m fumtrim.record --limits signoff/comparator.limits.toml \
+	  --heading "Long mismatch record" \
+	  --section "Offset before trim, 200 samples" "$(OFFSET_RECORD)" $(RECORDS)/offset/spec/values.csv \
+	  --section "Offset after trim, 100 samples" "$(TRIM_RECORD)" $(RECORDS)/trim/spec/values.csv \
+	  doc/long_record.rst
 
 clean:
 	rm -rf build
