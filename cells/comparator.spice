@@ -6,15 +6,19 @@
 
 .include cells/cmp_bias.spice
 .include cells/cmp_core.spice
+.include cells/cmp_dacstart.spice
+.include cells/cmp_dacservo.spice
 .include cells/cmp_fold.spice
 .include cells/cmp_out.spice
 
 .subckt comparator VDD VSS INP INN IBIAS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH OUT
 
-XBIAS VDD VSS IBIAS PD PDB NB VBP VBT VCP VCN VREF cmp_bias
-XCORE VDD VSS INP INN VBT NB VREF PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH FA FB GA GB cmp_core
-XFOLD VDD VSS VBP VCP VCN PD PDB FA FB GA GB OUTS cmp_fold
-XOUT  VDD VSS VBP NB PD PDB OUTS OUT cmp_out
+XBIAS  VDD VSS IBIAS PD PDB NB VBP VBT VCP VCN VREF cmp_bias
+XCORE  VDD VSS INP INN VBT NB VREF PD RUN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH FA FB GA GB DL DR cmp_core
+XSTART VDD VSS VBT PD PA FS RUN cmp_dacstart
+XSERVO VDD VSS NB PD PA FS DL DR cmp_dacservo
+XFOLD  VDD VSS VBP VCP VCN PD PDB FA FB GA GB OUTS cmp_fold
+XOUT   VDD VSS VBP NB PD PDB OUTS OUT cmp_out
 
 * wire loads
 CWFA   FA   VSS 10f
@@ -30,5 +34,10 @@ CWVREF VREF VSS 5f
 CWNB   NB   VSS 5f
 CWPD   PD   VSS 5f
 CWPDB  PDB  VSS 5f
+CWDL   DL   VSS 10f
+CWDR   DR   VSS 5f
+CWPA   PA   VSS 5f
+CWFS   FS   VSS 5f
+CWRUN  RUN  VSS 5f
 
 .ends comparator
