@@ -22,7 +22,7 @@ XMKGP GK   PAB  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as
 XMKS  KM   GK   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4    L=8    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ four NB units, 0.4 uA
 XMKD  KM   KM   VDD  VDD  sky130_fd_pr__pfet_01v8 W=4    L=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMKO  KR   KM   VDD  VDD  sky130_fd_pr__pfet_01v8 W=4    L=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 0.4 uA into the short replica
-XMKU  KR   KR   VSS  VSS  sky130_fd_pr__nfet_01v8 W=40   L=0.5  nf=1 ad=11.6  as=11.6  pd=80.58 ps=80.58  $ short unit replica, settles in 0.2 us
+XMKU  KR   KR   VSS  VSS  sky130_fd_pr__nfet_01v8 W=120  L=0.5  nf=1 ad=34.8  as=34.8  pd=240.58 ps=240.58  $ short unit replica, settles in 0.2 us
 XMKX  DR   PA   KR   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ ties DR to the replica in phase A
 
 * ---------------------------------------------------------------------------
@@ -32,21 +32,22 @@ XMKX  DR   PA   KR   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as
 * tail bias
 XMOG  GS   FS   NB   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMOGP GS   FSB  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMOS  OM   GS   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2.5  L=2    nf=1 ad=0.725 as=0.725 pd=5.58  ps=5.58   $ about 1 uA, short so NB sees little gate
+XMOS  OM   GS   VSS  VSS  sky130_fd_pr__nfet_01v8 W=5    L=2    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ about 0.9 uA, short so NB sees little gate
 XMOD  OM   OM   VDD  VDD  sky130_fd_pr__pfet_01v8 W=4    L=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMODP OM   FS   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ tail held off outside the fast start
-XMOT  OT   OM   VDD  VDD  sky130_fd_pr__pfet_01v8 W=8    L=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 2 uA tail
+XMOT  OT   OM   VDD  VDD  sky130_fd_pr__pfet_01v8 W=8    L=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 1.8 uA tail, slews DL at 0.5 V/us
 
 * OTA
-XMOA  OD   DR   OT   VDD  sky130_fd_pr__pfet_01v8 W=10   L=0.5  nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ weak inversion, DL near 0.4 V leaves the tail room
-XMOB  OO   DL   OT   VDD  sky130_fd_pr__pfet_01v8 W=10   L=0.5  nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
+XMOA  OD   DR   OT   VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ small gate, since the tail's fall couples into DL
+XMOB  OO   DL   OT   VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMOL  OD   OD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMOM  OO   OD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMOLP OD   FSB  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ mirror held off outside the fast start
-XMOO  OO   FS   DL   VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ output switch
+XMOO  OO   FS   DL   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ output switch
 
 * DR load
-XMOC  VDD  DR   VDD  VDD  sky130_fd_pr__pfet_01v8 W=5    L=5    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ 0.2 pF, sets the loop's unity gain below the follower's pole
+XMOC  VDD  DC   VDD  VDD  sky130_fd_pr__pfet_01v8 W=10   L=8    nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 0.65 pF keeps the loop unity gain below the units' own fT
+XMOCS DC   FS   DR   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ cap leaves DR before the diode switch closes
 XMDP  DR   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ park DR at VSS
 
 .ends cmp_dacservo
