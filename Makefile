@@ -12,9 +12,9 @@ BENCHES   := iq delay offset wakeup trim function common_mode
 LOGIC_RUN ?= build/logic/bench
 export TMPDIR ?= /tmp
 
-.PHONY: all cosim tables sizing typical test pytest logic-bench logic-reset signoff clean
+.PHONY: all cosim tables gds sizing typical test pytest logic-bench logic-reset signoff clean
 
-all: cosim tables typical
+all: cosim tables gds typical
 
 # ---------------------------------------------------------------------------
 # Trim state machine for d_cosim
@@ -28,6 +28,15 @@ cosim: build/cosim/trim_sar_cosim.so
 build/cosim/trim_sar_cosim.so: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && { ngspice vlnggen -- -j 2 --top-module trim_sar_cosim ../../rtl/trim_sar.sv ../../rtl/trim_sar_cosim.sv > vlnggen.log 2>&1 && mv .so trim_sar_cosim.so || { cat vlnggen.log; exit 1; }; }
+
+# ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+
+gds: build/gds/cmp_core.gds
+
+build/gds/cmp_core.gds: layout/core.py
+	$(PYTHON) layout/core.py $@
 
 # ---------------------------------------------------------------------------
 # gm/ID tables

@@ -1,0 +1,546 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# core.py  Draws the comparator core cmp_core with gdstk
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+# ---------------------------------------------------------------------------
+# Layers
+# ---------------------------------------------------------------------------
+
+LAYER = {
+    "nwell":     (64, 20),
+    "diff":      (65, 20),
+    "tap":       (65, 44),
+    "poly":      (66, 20),
+    "licon":     (66, 44),
+    "npc":       (95, 20),
+    "nsdm":      (93, 44),
+    "psdm":      (94, 20),
+    "li":        (67, 20),
+    "mcon":      (67, 44),
+    "met1":      (68, 20),
+    "via":       (68, 44),
+    "met2":      (69, 20),
+    "via2":      (69, 44),
+    "met3":      (70, 20),
+    "met3_pin":  (70, 16),
+    "met3_text": (70, 5),
+}
+
+# ---------------------------------------------------------------------------
+# Geometry (um)
+# ---------------------------------------------------------------------------
+
+GRID          = 0.005
+CONTACT       = 0.17    # licon and mcon
+LICON_PITCH   = 0.34
+MCON_PITCH    = 0.36
+SD_LENGTH     = 0.29    # diffusion beyond the gate, as in the netlist's ad and as
+GATE_OVERHANG = 0.15    # poly beyond diffusion on the side without a contact
+GATE_GAP      = 0.25    # diffusion edge to the poly contact
+IMPLANT       = 0.125   # nsdm and psdm beyond diffusion or tap
+STRIP         = 0.26    # metal 1 over a contact column, wide enough for a via
+TRACK         = 0.30    # metal 2 track
+TRACK_PITCH   = 0.50
+SPINE         = 0.40    # metal 3 spine
+SPINE_PITCH   = 0.80
+VIA           = 0.15
+VIA2          = 0.20
+FINGER_GAP    = 0.30    # diffusion to diffusion between fingers
+TAP_WIDTH     = 0.41
+RING_CLEAR    = 0.80    # devices and wires to the inner edge of a guard ring
+WELL_OVER_TAP = 0.18
+STRIP_CLEAR   = 0.6     # diffusion to a tap strip between rows
+BAND_GAP      = 2.0
+
+# ---------------------------------------------------------------------------
+# Device sizes
+# ---------------------------------------------------------------------------
+# Wide devices are split into equal fingers, which LVS merges back into the
+# schematic's single device.
+
+PAIR_P   = dict(width=12.5, length=1.5)    # XMP1 and XMP2, 12 fingers each
+TAIL_P   = dict(width=12.5, length=1.0)    # XMPT, 8 fingers
+SWITCH_P = dict(width=12.5, length=1.5)    # XMSW, 24 fingers
+PAIR_N   = dict(width=10.0, length=0.8)    # XMN1 and XMN2, 8 fingers each
+MIRROR_N = dict(width=5.0,  length=1.0)    # XMNTD and XMNT, 2 fingers each
+UNIT     = dict(width=2.0,  length=8.0)
+STEER    = dict(width=0.42, length=0.5)
+INVERT_P = dict(width=0.84, length=0.15)
+INVERT_N = dict(width=0.42, length=0.15)
+PARK     = dict(width=0.42, length=0.15)
+FEED     = dict(width=1.6,  length=1.0)
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Device:
+    def __init__(self, kind, drain, gate, source, width, length):
+        self.kind = kind
+        self.drain, self.gate, self.source = drain, gate, source
+        self.width, self.length = width, length
+
+    @property
+    def span(self):
+        return 2 * SD_LENGTH + self.length
+
+
+def pmos(drain, gate, source, size):
+    return Device("p", drain, gate, source, **size)
+
+
+def nmos(drain, gate, source, size):
+    return Device("n", drain, gate, source, **size)
+
+
+class Core:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.wires = {"met1": [], "met2": [], "met3": []}
+        self.tracks = []
+
+    # -----------------------------------------------------------------------
+    # Shapes
+    # -----------------------------------------------------------------------
+
+    def box(self, layer, x0, y0, x1, y1, net=None):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        number, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+        if net is not None:
+            self.wires[layer].append((net, x0, y0, x1, y1))
+
+    def square(self, layer, xc, yc, size):
+        self.box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
+
+    def contact_column(self, xc, y0, y1, net, layers=("licon",)):
+        """Contacts on a column of diffusion or tap, with li, mcon and metal 1 over them."""
+        count = max(1, int((y1 - y0 - CONTACT) / LICON_PITCH + 1e-6) + 1)
+        first = (y0 + y1) / 2 - (count - 1) * LICON_PITCH / 2
+        for index in range(count):
+            self.square(layers[0], xc, first + index * LICON_PITCH, CONTACT)
+        li_bottom = first - CONTACT / 2 - 0.09
+        li_top = first + (count - 1) * LICON_PITCH + CONTACT / 2 + 0.09
+        self.box("li", xc - CONTACT / 2, li_bottom, xc + CONTACT / 2, li_top)
+        count = max(1, int((li_top - li_bottom - CONTACT) / MCON_PITCH + 1e-6) + 1)
+        first = (li_bottom + li_top) / 2 - (count - 1) * MCON_PITCH / 2
+        for index in range(count):
+            self.square("mcon", xc, first + index * MCON_PITCH, CONTACT)
+        top = max(first + (count - 1) * MCON_PITCH + CONTACT / 2 + 0.06, (li_bottom + li_top) / 2 + 0.2)
+        bottom = min(first - CONTACT / 2 - 0.06, (li_bottom + li_top) / 2 - 0.2)
+        return bottom, top
+
+    # -----------------------------------------------------------------------
+    # MOS finger
+    # -----------------------------------------------------------------------
+    # Source on the left, drain on the right, gate contact above ("up") or
+    # below ("down") the diffusion. The finger's own metal 1 covers only its
+    # contacts; strips and gate stubs reach their tracks later. The row
+    # draws one implant over all its fingers, because implants of separate
+    # fingers would leave gaps under the 0.38 um implant spacing.
+
+    def finger(self, x, y, device, gate_side):
+        width, length = device.width, device.length
+        right = x + device.span
+        self.box("diff", x, y, right, y + width)
+
+        gate_left, gate_right = x + SD_LENGTH, x + SD_LENGTH + length
+        gate_x = (gate_left + gate_right) / 2
+        pad_width = max(length, CONTACT + 0.16)
+        if gate_side == "up":
+            licon_y = y + width + GATE_GAP + CONTACT / 2
+            self.box("poly", gate_left, y - GATE_OVERHANG, gate_right, licon_y)
+        else:
+            licon_y = y - GATE_GAP - CONTACT / 2
+            self.box("poly", gate_left, licon_y, gate_right, y + width + GATE_OVERHANG)
+        self.box("poly", gate_x - pad_width / 2, licon_y - CONTACT / 2 - 0.05,
+                 gate_x + pad_width / 2, licon_y + CONTACT / 2 + 0.05)
+        self.square("licon", gate_x, licon_y, CONTACT)
+        self.square("npc", gate_x, licon_y, CONTACT + 0.2)
+        self.box("li", gate_x - CONTACT / 2, licon_y - CONTACT / 2 - 0.09,
+                 gate_x + CONTACT / 2, licon_y + CONTACT / 2 + 0.09)
+        self.square("mcon", gate_x, licon_y, CONTACT)
+
+        terminals = []
+        for net, xc in ((device.source, x + 0.15), (device.drain, right - 0.15)):
+            bottom, top = self.contact_column(xc, y + 0.06, y + width - 0.06, net)
+            terminals.append(("sd", net, xc, bottom, top))
+        terminals.append(("gate", device.gate, gate_x, licon_y - CONTACT / 2 - 0.06,
+                          licon_y + CONTACT / 2 + 0.06))
+        return terminals
+
+    # -----------------------------------------------------------------------
+    # Wiring
+    # -----------------------------------------------------------------------
+
+    def track(self, net, y, x0, x1):
+        self.box("met2", x0, y - TRACK / 2, x1, y + TRACK / 2, net)
+        self.tracks.append((net, y))
+
+    def reach(self, terminal, tracks):
+        """Metal 1 from a terminal to the nearest track of its net among tracks."""
+        _, net, xc, bottom, top = terminal
+        levels = [y for name, y in tracks if name == net]
+        if not levels:
+            raise ValueError(f"no track for net {net} at x = {xc:.2f}")
+        inside = [y for y in levels if bottom + TRACK / 2 <= y <= top - TRACK / 2]
+        if inside:
+            bottom_end, top_end = bottom, top
+        else:
+            target = min(levels, key=lambda y: min(abs(y - bottom), abs(y - top)))
+            bottom_end = min(bottom, target - TRACK / 2 - 0.05)
+            top_end = max(top, target + TRACK / 2 + 0.05)
+        self.box("met1", xc - STRIP / 2, bottom_end, xc + STRIP / 2, top_end, net)
+
+    def ring(self, x0, y0, x1, y1, kind, net):
+        """Guard ring of taps round an inner box, with metal 1 over it."""
+        implant = "nsdm" if kind == "n" else "psdm"
+        sides = [(x0 - TAP_WIDTH, y0 - TAP_WIDTH, x1 + TAP_WIDTH, y0),
+                 (x0 - TAP_WIDTH, y1, x1 + TAP_WIDTH, y1 + TAP_WIDTH),
+                 (x0 - TAP_WIDTH, y0, x0, y1),
+                 (x1, y0, x1 + TAP_WIDTH, y1)]
+        for left, bottom, right, top in sides:
+            self.box("tap", left, bottom, right, top)
+            self.box(implant, left - IMPLANT, bottom - IMPLANT, right + IMPLANT, top + IMPLANT)
+        for xc in (x0 - TAP_WIDTH / 2, x1 + TAP_WIDTH / 2):
+            bottom, top = self.contact_column(xc, y0 + 0.1, y1 - 0.1, net)
+            self.box("met1", xc - STRIP / 2, y0 - TAP_WIDTH, xc + STRIP / 2, y1 + TAP_WIDTH, net)
+        for yc in (y0 - TAP_WIDTH / 2, y1 + TAP_WIDTH / 2):
+            self.contact_row(yc, x0 + 0.1, x1 - 0.1)
+            self.box("met1", x0 - TAP_WIDTH, yc - STRIP / 2, x1 + TAP_WIDTH, yc + STRIP / 2, net)
+
+    def contact_row(self, yc, x0, x1, metal=True):
+        count = max(1, int((x1 - x0 - CONTACT) / LICON_PITCH + 1e-6) + 1)
+        first = (x0 + x1) / 2 - (count - 1) * LICON_PITCH / 2
+        for index in range(count):
+            self.square("licon", first + index * LICON_PITCH, yc, CONTACT)
+        li_left = first - CONTACT / 2 - 0.09
+        li_right = first + (count - 1) * LICON_PITCH + CONTACT / 2 + 0.09
+        self.box("li", li_left, yc - CONTACT / 2, li_right, yc + CONTACT / 2)
+        if not metal:
+            return
+        count = max(1, int((li_right - li_left - CONTACT) / MCON_PITCH + 1e-6) + 1)
+        first = (li_left + li_right) / 2 - (count - 1) * MCON_PITCH / 2
+        for index in range(count):
+            self.square("mcon", first + index * MCON_PITCH, yc, CONTACT)
+
+    def vias(self):
+        """A via wherever a wire crosses a wire of its own net one level up."""
+        placed = []
+        for lower, upper, cut, size in (("met1", "met2", "via", VIA), ("met2", "met3", "via2", VIA2)):
+            for net, ax0, ay0, ax1, ay1 in self.wires[upper]:
+                for other, bx0, by0, bx1, by1 in self.wires[lower]:
+                    if other != net:
+                        continue
+                    x0, y0 = max(ax0, bx0), max(ay0, by0)
+                    x1, y1 = min(ax1, bx1), min(ay1, by1)
+                    if x1 - x0 < size + 0.1 or y1 - y0 < size + 0.08:
+                        continue
+                    xc, yc = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
+                    if any(kind == cut and abs(xc - px) < size + 0.2 and abs(yc - py) < size + 0.2
+                           for kind, px, py in placed):
+                        continue
+                    placed.append((cut, xc, yc))
+                    self.square(cut, xc, yc, size)
+
+    def spines(self, x0, nets, ports):
+        """One metal 3 spine for each net in the bus, joining its tracks."""
+        for index, net in enumerate(nets):
+            levels = [y for name, y in self.tracks if name == net]
+            xc = x0 + SPINE_PITCH / 2 + index * SPINE_PITCH
+            bottom, top = min(levels) - 0.35, max(levels) + 0.35
+            self.box("met3", xc - SPINE / 2, bottom, xc + SPINE / 2, top, net)
+            if net in ports:
+                self.box("met3_pin", xc - SPINE / 2, top - SPINE, xc + SPINE / 2, top)
+                self.cell.add(gdstk.Label(net, (snap(xc), snap(top - SPINE / 2)),
+                                          layer=LAYER["met3_text"][0], texttype=LAYER["met3_text"][1]))
+
+
+# ---------------------------------------------------------------------------
+# Rows and channels
+# ---------------------------------------------------------------------------
+
+def place_row(core, x, y, devices, gate_side, gap=FINGER_GAP):
+    """Fingers side by side from x, bottoms at y unless the gate is up."""
+    terminals = []
+    height = max(device.width for device in devices)
+    start = x
+    for device in devices:
+        bottom = y + height - device.width if gate_side == "up" else y
+        terminals += core.finger(x, bottom, device, gate_side)
+        x += device.span + gap
+    implant = "psdm" if devices[0].kind == "p" else "nsdm"
+    core.box(implant, start - IMPLANT, y - IMPLANT, x - gap + IMPLANT, y + height + IMPLANT)
+    return terminals, x - gap
+
+
+def tap_strip(core, x0, x1, y, kind):
+    """Tap across a ring's inside, butting the ring at both ends, held to 15 um of every device."""
+    core.box("tap", x0, y, x1, y + TAP_WIDTH)
+    implant = "nsdm" if kind == "n" else "psdm"
+    core.box(implant, x0, y - IMPLANT, x1, y + TAP_WIDTH + IMPLANT)
+    core.contact_row(y + TAP_WIDTH / 2, x0 + 0.3, x1 - 0.3, metal=False)
+
+
+def nets_of(terminals, kind, order):
+    found = {net for terminal_kind, net, *_ in terminals if terminal_kind == kind}
+    return [net for net in order if net in found]
+
+
+def lay_tracks(core, nets, y, x0, x1):
+    """Tracks upward from y; returns them and the next free height."""
+    placed = []
+    for index, net in enumerate(nets):
+        level = y + TRACK_PITCH / 2 + index * TRACK_PITCH
+        core.track(net, level, x0, x1)
+        placed.append((net, level))
+    return placed, y + len(nets) * TRACK_PITCH + (0.3 if nets else 0)
+
+
+# ---------------------------------------------------------------------------
+# PMOS band: pair ABBA over BAAB, tail and current switch
+# ---------------------------------------------------------------------------
+
+def pmos_band(core, bus_left, x, y):
+    dummy = pmos("VDD", "VDD", "VDD", PAIR_P)
+    side_a = pmos("GA", "INP", "TP", PAIR_P)
+    side_b = pmos("GB", "INN", "TP", PAIR_P)
+    tail = pmos("TP", "VBT", "VDD", TAIL_P)
+    switch = pmos("NTD", "VREF", "TP", SWITCH_P)
+    upper = [dummy] + [side_a, side_b, side_b, side_a] * 3 + [dummy]
+    lower = [dummy] + [side_b, side_a, side_a, side_b] * 3 + [dummy]
+    upper_side = [tail] * 8 + [switch] * 8
+    lower_side = [switch] * 16
+    return two_row_band(core, bus_left, x, y, "p", "VDD",
+                        (lower, lower_side), (upper, upper_side),
+                        ["GA", "GB", "TP", "NTD", "VDD"],
+                        ["INP", "INN", "VBT", "VREF", "VDD"])
+
+
+# ---------------------------------------------------------------------------
+# NMOS band: pair ABBA over BAAB and tail mirror
+# ---------------------------------------------------------------------------
+
+def nmos_band(core, bus_left, x, y):
+    dummy = nmos("VSS", "VSS", "VSS", PAIR_N)
+    side_a = nmos("FA", "INP", "TN", PAIR_N)
+    side_b = nmos("FB", "INN", "TN", PAIR_N)
+    diode = nmos("NTD", "NTD", "VSS", MIRROR_N)
+    tail = nmos("TN", "NTD", "VSS", MIRROR_N)
+    mirror_dummy = nmos("VSS", "VSS", "VSS", MIRROR_N)
+    upper = [dummy] + [side_a, side_b, side_b, side_a] * 2 + [dummy]
+    lower = [dummy] + [side_b, side_a, side_a, side_b] * 2 + [dummy]
+    upper_side = [mirror_dummy, diode, tail, mirror_dummy]
+    lower_side = [mirror_dummy, tail, diode, mirror_dummy]
+    return two_row_band(core, bus_left, x, y, "n", "VSS",
+                        (lower, lower_side), (upper, upper_side),
+                        ["FA", "FB", "TN", "NTD", "VSS"],
+                        ["INP", "INN", "NTD", "VSS"])
+
+
+def two_row_band(core, bus_left, x, y, kind, ring_net, lower, upper, row_nets, gate_nets):
+    """Two rows with gates facing out, tracks over the diffusion, guard ring round."""
+    inner_left = x + TAP_WIDTH
+    inner_bottom = y + TAP_WIDTH
+    row_height = max(device.width for device in lower[0] + lower[1])
+    row_x = inner_left + RING_CLEAR
+    pair_width = sum(device.span + FINGER_GAP for device in lower[0])
+    side_x = row_x + pair_width + 1.0
+
+    # lower row, gates down
+    band_right = None
+    lower_y = inner_bottom + RING_CLEAR + len(gate_nets) * TRACK_PITCH + 0.3 + GATE_GAP + CONTACT + 0.3
+    lower_terms, lower_end = place_row(core, row_x, lower_y, lower[0], "down")
+    side_terms, side_end = place_row(core, side_x, lower_y, lower[1], "down")
+    lower_terms += side_terms
+
+    # upper row, gates up
+    upper_y = lower_y + row_height + 2 * STRIP_CLEAR + TAP_WIDTH
+    upper_terms, upper_end = place_row(core, row_x, upper_y, upper[0], "up")
+    side_terms, side_end_upper = place_row(core, side_x, upper_y, upper[1], "up")
+    upper_terms += side_terms
+    right = max(lower_end, side_end, upper_end, side_end_upper) + RING_CLEAR
+    band_right = right + TAP_WIDTH
+
+    # tracks
+    below, _ = lay_tracks(core, gate_nets, inner_bottom + RING_CLEAR, bus_left, band_right)
+    above, top = lay_tracks(core, gate_nets, upper_y + row_height + GATE_GAP + CONTACT + 0.3,
+                            bus_left, band_right)
+    top += RING_CLEAR
+    step = row_height / (len(row_nets) + 1)
+    lower_row, upper_row = [], []
+    for index, net in enumerate(row_nets):
+        for row_y, placed in ((lower_y, lower_row), (upper_y, upper_row)):
+            level = row_y + (index + 1) * step
+            core.track(net, level, bus_left, band_right)
+            placed.append((net, level))
+
+    for terminal in lower_terms:
+        core.reach(terminal, below if terminal[0] == "gate" else lower_row)
+    for terminal in upper_terms:
+        core.reach(terminal, above if terminal[0] == "gate" else upper_row)
+
+    tap_kind = "n" if kind == "p" else "p"
+    core.ring(inner_left, inner_bottom, right, top, tap_kind, ring_net)
+    tap_strip(core, inner_left, right, lower_y + row_height + STRIP_CLEAR, tap_kind)
+    if kind == "p":
+        core.box("nwell", x - WELL_OVER_TAP, y - WELL_OVER_TAP,
+                 band_right + WELL_OVER_TAP, top + TAP_WIDTH + WELL_OVER_TAP)
+    return band_right, top + TAP_WIDTH
+
+
+# ---------------------------------------------------------------------------
+# DAC band: unit array, switch and inverter column
+# ---------------------------------------------------------------------------
+# Rows of the inner array, bottom first. Each digit is a unit of that bit,
+# R a reference unit, F the fixed unit, S the search unit and D a dummy.
+# Every bit is point-symmetric about the centre, where bit 0 sits inside
+# the ten reference units. A ring of dummies surrounds the array.
+
+ARRAY = [
+    "434242434",
+    "434RRR143",
+    "DFRR0RRSD",
+    "341RRR434",
+    "434242434",
+]
+
+UNIT_DRAIN = {"R": "DL", "F": "FB", "S": "BS", "D": "VSS"}
+
+
+def unit_for(code):
+    if code.isdigit():
+        return nmos(f"B{code}", "DL", "VSS", UNIT)
+    drain = UNIT_DRAIN[code]
+    return nmos(drain, "VSS" if code == "D" else "DL", "VSS", UNIT)
+
+
+def steering_rows():
+    """Switch column, one row of devices for each array row, bottom first."""
+    rows = [([], [])]
+    for bit in range(5):
+        rows.append(([pmos(f"B{bit}", f"T{bit}B", "FA", STEER),
+                      pmos(f"B{bit}", f"TRIM{bit}", "FB", STEER),
+                      pmos(f"T{bit}B", f"TRIM{bit}", "VDD", INVERT_P)],
+                     [nmos(f"T{bit}B", f"TRIM{bit}", "VSS", INVERT_N)]))
+    rows.append(([pmos("BS", "SB", "FB", STEER),
+                  pmos("BS", "SEARCH", "VDD", STEER),
+                  pmos("SB", "SEARCH", "VDD", INVERT_P),
+                  pmos("DL", "VBT", "VDD", FEED)],
+                 [nmos("SB", "SEARCH", "VSS", INVERT_N),
+                  nmos("DL", "PD", "VSS", PARK)]))
+    return rows
+
+
+NET_ORDER = ["VSS", "VDD", "DL", "B4", "B3", "B2", "B1", "B0", "FB", "BS", "FA",
+             "T4B", "T3B", "T2B", "T1B", "T0B", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
+             "SB", "SEARCH", "VBT", "PD"]
+
+
+def dac_band(core, bus_left, x, y):
+    codes = ["D" * (len(ARRAY[0]) + 2)] + ["D" + row + "D" for row in ARRAY] + ["D" * (len(ARRAY[0]) + 2)]
+    switches = steering_rows()
+    pitch = UNIT["length"] + 2 * SD_LENGTH + 0.6
+    array_left = x + TAP_WIDTH + RING_CLEAR
+    array_right = array_left + len(codes[0]) * pitch - 0.6
+    pmos_left = array_right + RING_CLEAR + TAP_WIDTH + 1.5 + TAP_WIDTH + RING_CLEAR
+    pmos_width = max(sum(d.span + FINGER_GAP for d in row[0]) for row in switches) - FINGER_GAP
+    nmos_left = pmos_left + pmos_width + RING_CLEAR + TAP_WIDTH + WELL_OVER_TAP + 0.4 + TAP_WIDTH + RING_CLEAR
+    nmos_width = max(sum(d.span + FINGER_GAP for d in row[1]) for row in switches) - FINGER_GAP
+    band_right = nmos_left + nmos_width + RING_CLEAR + TAP_WIDTH
+
+    # nets each channel carries: drains below, gates above
+    layout_rows = []
+    for index, code_row in enumerate(codes):
+        devices = [unit_for(code) for code in code_row]
+        layout_rows.append((devices, switches[index][0], switches[index][1]))
+
+    def row_nets(row, attribute):
+        found = {getattr(device, attribute) for group in row for device in group}
+        if attribute == "drain":
+            found |= {device.source for group in row for device in group}
+        return [net for net in NET_ORDER if net in found]
+
+    # rows and channels upward
+    level = y + TAP_WIDTH + RING_CLEAR
+    row_positions = []
+    channel_tracks = []
+    strips = []
+    for index, row in enumerate(layout_rows):
+        drain_nets = row_nets(layout_rows[index - 1], "drain") if index else []
+        drain_tracks, level = lay_tracks(core, drain_nets, level, bus_left, band_right)
+        gate_tracks, level = lay_tracks(core, row_nets(row, "gate"), level, bus_left, band_right)
+        channel_tracks.append((drain_tracks, gate_tracks))
+        row_y = level + GATE_GAP + CONTACT + 0.3
+        row_positions.append(row_y)
+        strips.append(row_y + UNIT["width"] + STRIP_CLEAR)
+        level = row_y + UNIT["width"] + 2 * STRIP_CLEAR + TAP_WIDTH
+    top_tracks, level = lay_tracks(core, row_nets(layout_rows[-1], "drain"), level, bus_left, band_right)
+    channel_tracks.append((top_tracks, []))
+    top = level + RING_CLEAR
+
+    # devices
+    for index, (units, pmos_row, nmos_row) in enumerate(layout_rows):
+        row_y = row_positions[index]
+        above = channel_tracks[index + 1][0]
+        below = channel_tracks[index][1]
+        terminals, _ = place_row(core, array_left, row_y, units, "down", gap=pitch - units[0].span)
+        for terminal in terminals:
+            core.reach(terminal, below if terminal[0] == "gate" else above)
+        for left, devices in ((pmos_left, pmos_row), (nmos_left, nmos_row)):
+            if devices:
+                terminals, _ = place_row(core, left, row_y, devices, "down")
+                for terminal in terminals:
+                    core.reach(terminal, below if terminal[0] == "gate" else above)
+
+    # guard rings and well
+    inner_bottom = y + TAP_WIDTH
+    core.ring(x + TAP_WIDTH, inner_bottom, array_right + RING_CLEAR, top, "p", "VSS")
+    for level in strips[:-1]:
+        tap_strip(core, x + TAP_WIDTH, array_right + RING_CLEAR, level, "p")
+    well_left = pmos_left - RING_CLEAR - TAP_WIDTH
+    well_right = pmos_left + pmos_width + RING_CLEAR
+    core.ring(well_left + TAP_WIDTH, inner_bottom, well_right, top, "n", "VDD")
+    core.box("nwell", well_left - WELL_OVER_TAP, y - WELL_OVER_TAP,
+             well_right + TAP_WIDTH + WELL_OVER_TAP, top + TAP_WIDTH + WELL_OVER_TAP)
+    core.ring(nmos_left - RING_CLEAR, inner_bottom, band_right - TAP_WIDTH, top, "p", "VSS")
+    return band_right, top + TAP_WIDTH
+
+
+# ---------------------------------------------------------------------------
+# Top cell
+# ---------------------------------------------------------------------------
+
+PORTS = ["VDD", "VSS", "INP", "INN", "VBT", "VREF", "PD", "TRIM4", "TRIM3", "TRIM2", "TRIM1",
+         "TRIM0", "SEARCH", "FA", "FB", "GA", "GB", "DL"]
+INNER = ["TP", "TN", "NTD", "B4", "B3", "B2", "B1", "B0", "BS", "T4B", "T3B", "T2B", "T1B", "T0B", "SB"]
+
+
+def build():
+    core = Core("cmp_core")
+    bus = PORTS + INNER
+    band_left = len(bus) * SPINE_PITCH + BAND_GAP
+
+    _, top = dac_band(core, 0, band_left, 0)
+    _, top = nmos_band(core, 0, band_left, top + BAND_GAP)
+    pmos_band(core, 0, band_left, top + BAND_GAP)
+
+    core.spines(0, bus, PORTS)
+    core.vias()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(core.cell)
+    return library
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/cmp_core.gds")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    build().write_gds(str(target))
