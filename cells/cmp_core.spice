@@ -1,10 +1,13 @@
 * ---------------------------------------------------------------------------
 * cmp_core.spice  Common-centroid core: input pairs and trim DAC
 * ---------------------------------------------------------------------------
+* NB has no device in the core. It stays a port so that the drawn core keeps
+* the pin row of the floorplan.
+
 .include cells/cmp_input.spice
 .include cells/cmp_trimdac.spice
 
-.subckt cmp_core VDD VSS INP INN VBT NB VREF PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH FA FB GA GB
+.subckt cmp_core VDD VSS INP INN VBT NB VREF PD RUN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH FA FB GA GB DL DR
 XIN  VDD VSS INP INN VBT VREF FA FB GA GB cmp_input
-XDAC VDD VSS VBT NB PD FA FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH cmp_trimdac
+XDAC VDD VSS VBT PD RUN FA FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH DL DR cmp_trimdac
 .ends cmp_core

@@ -74,7 +74,7 @@ STEER    = dict(width=0.42, length=0.5)
 INVERT_P = dict(width=0.84, length=0.15)
 INVERT_N = dict(width=0.42, length=0.15)
 PARK     = dict(width=0.42, length=0.15)
-FEED     = dict(width=1.6,  length=1.0)
+FEED     = dict(width=8.5,  length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
 
 
 def snap(value):
@@ -252,9 +252,14 @@ class Core:
                     self.square(cut, xc, yc, size)
 
     def spines(self, x0, nets, ports):
-        """One metal 3 spine for each net in the bus, joining its tracks."""
+        """One metal 3 spine for each net in the bus, joining its tracks.
+
+        A port with no device in the core gets a short spine of its own at
+        the top of the bus, so that it keeps its pin.
+        """
+        top_level = max(y for _, y in self.tracks)
         for index, net in enumerate(nets):
-            levels = [y for name, y in self.tracks if name == net]
+            levels = [y for name, y in self.tracks if name == net] or [top_level]
             xc = x0 + SPINE_PITCH / 2 + index * SPINE_PITCH
             bottom, top = min(levels) - 0.35, max(levels) + 0.35
             self.box("met3", xc - SPINE / 2, bottom, xc + SPINE / 2, top, net)
@@ -315,13 +320,14 @@ def pmos_band(core, bus_left, x, y):
     side_b = pmos("GB", "INN", "TP", PAIR_P)
     tail = pmos("TP", "VBT", "VDD", TAIL_P)
     switch = pmos("NTD", "VREF", "TP", SWITCH_P)
+    feed = pmos("DR", "VBT", "VDD", FEED)
     upper = [dummy] + [side_a, side_b, side_b, side_a] * 3 + [dummy]
     lower = [dummy] + [side_b, side_a, side_a, side_b] * 3 + [dummy]
-    upper_side = [tail] * 8 + [switch] * 8
+    upper_side = [feed] + [tail] * 8 + [feed] + [switch] * 8
     lower_side = [switch] * 16
     return two_row_band(core, bus_left, x, y, "p", "VDD",
                         (lower, lower_side), (upper, upper_side),
-                        ["GA", "GB", "TP", "NTD", "VDD"],
+                        ["GA", "GB", "TP", "NTD", "DR", "VDD"],
                         ["INP", "INN", "VBT", "VREF", "VDD"])
 
 
@@ -413,7 +419,7 @@ ARRAY = [
     "434242434",
 ]
 
-UNIT_DRAIN = {"R": "DL", "F": "FB", "S": "BS", "D": "VSS"}
+UNIT_DRAIN = {"R": "DR", "F": "FB", "S": "BS", "D": "VSS"}
 
 
 def unit_for(code):
@@ -433,16 +439,16 @@ def steering_rows():
                      [nmos(f"T{bit}B", f"TRIM{bit}", "VSS", INVERT_N)]))
     rows.append(([pmos("BS", "SB", "FB", STEER),
                   pmos("BS", "SEARCH", "VDD", STEER),
-                  pmos("SB", "SEARCH", "VDD", INVERT_P),
-                  pmos("DL", "VBT", "VDD", FEED)],
+                  pmos("SB", "SEARCH", "VDD", INVERT_P)],
                  [nmos("SB", "SEARCH", "VSS", INVERT_N),
+                  nmos("DR", "RUN", "DL", PARK),
                   nmos("DL", "PD", "VSS", PARK)]))
     return rows
 
 
-NET_ORDER = ["VSS", "VDD", "DL", "B4", "B3", "B2", "B1", "B0", "FB", "BS", "FA",
+NET_ORDER = ["VSS", "VDD", "DL", "DR", "B4", "B3", "B2", "B1", "B0", "FB", "BS", "FA",
              "T4B", "T3B", "T2B", "T1B", "T0B", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
-             "SB", "SEARCH", "VBT", "PD"]
+             "SB", "SEARCH", "RUN", "PD"]
 
 
 def dac_band(core, bus_left, x, y):
@@ -519,8 +525,8 @@ def dac_band(core, bus_left, x, y):
 # Top cell
 # ---------------------------------------------------------------------------
 
-PORTS = ["VDD", "VSS", "INP", "INN", "VBT", "VREF", "PD", "TRIM4", "TRIM3", "TRIM2", "TRIM1",
-         "TRIM0", "SEARCH", "FA", "FB", "GA", "GB", "DL"]
+PORTS = ["VDD", "VSS", "INP", "INN", "VBT", "NB", "VREF", "PD", "RUN", "TRIM4", "TRIM3", "TRIM2",
+         "TRIM1", "TRIM0", "SEARCH", "FA", "FB", "GA", "GB", "DL", "DR"]
 INNER = ["TP", "TN", "NTD", "B4", "B3", "B2", "B1", "B0", "BS", "T4B", "T3B", "T2B", "T1B", "T0B", "SB"]
 
 
