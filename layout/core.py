@@ -287,6 +287,10 @@ def place_row(core, x, y, devices, gate_side, gap=FINGER_GAP):
     return terminals, x - gap
 
 
+def row_width(devices, gap=FINGER_GAP):
+    return sum(device.span + gap for device in devices) - gap if devices else 0
+
+
 def tap_strip(core, x0, x1, y, kind):
     """Tap across a ring's inside, butting the ring at both ends, held to 15 um of every device."""
     core.box("tap", x0, y, x1, y + TAP_WIDTH)
@@ -295,23 +299,26 @@ def tap_strip(core, x0, x1, y, kind):
     core.contact_row(y + TAP_WIDTH / 2, x0 + 0.3, x1 - 0.3, metal=False)
 
 
-def nets_of(terminals, kind, order):
-    found = {net for terminal_kind, net, *_ in terminals if terminal_kind == kind}
-    return [net for net in order if net in found]
+def channel_height(nets):
+    return len(nets) * TRACK_PITCH + (0.3 if nets else 0)
 
 
-def lay_tracks(core, nets, y, x0, x1):
-    """Tracks upward from y; returns them and the next free height."""
+def lay_tracks(core, nets, y, bus_left, terminals):
+    """Tracks upward from y, each from the bus to the last terminal of its net."""
     placed = []
     for index, net in enumerate(nets):
+        ends = [xc for _, name, xc, *_ in terminals if name == net]
+        if not ends:
+            continue
         level = y + TRACK_PITCH / 2 + index * TRACK_PITCH
-        core.track(net, level, x0, x1)
+        core.track(net, level, bus_left, max(ends) + STRIP / 2 + 0.3)
         placed.append((net, level))
-    return placed, y + len(nets) * TRACK_PITCH + (0.3 if nets else 0)
+    for terminal in terminals:
+        core.reach(terminal, placed)
 
 
 # ---------------------------------------------------------------------------
-# PMOS band: pair ABBA over BAAB, tail and current switch
+# PMOS band: pair ABBA over BAAB, tail, feed and current switch
 # ---------------------------------------------------------------------------
 
 def pmos_band(core, bus_left, x, y):
@@ -327,7 +334,7 @@ def pmos_band(core, bus_left, x, y):
     lower_side = [switch] * 16
     return two_row_band(core, bus_left, x, y, "p", "VDD",
                         (lower, lower_side), (upper, upper_side),
-                        ["GA", "GB", "TP", "NTD", "DR", "VDD"],
+                        ["GA", "TP", "GB", "NTD", "DR", "VDD"],
                         ["INP", "INN", "VBT", "VREF", "VDD"])
 
 
@@ -348,7 +355,7 @@ def nmos_band(core, bus_left, x, y):
     lower_side = [mirror_dummy, tail, diode, mirror_dummy]
     return two_row_band(core, bus_left, x, y, "n", "VSS",
                         (lower, lower_side), (upper, upper_side),
-                        ["FA", "FB", "TN", "NTD", "VSS"],
+                        ["FA", "TN", "FB", "NTD", "VSS"],
                         ["INP", "INN", "NTD", "VSS"])
 
 
@@ -358,45 +365,35 @@ def two_row_band(core, bus_left, x, y, kind, ring_net, lower, upper, row_nets, g
     inner_bottom = y + TAP_WIDTH
     row_height = max(device.width for device in lower[0] + lower[1])
     row_x = inner_left + RING_CLEAR
-    pair_width = sum(device.span + FINGER_GAP for device in lower[0])
-    side_x = row_x + pair_width + 1.0
+    side_x = row_x + row_width(lower[0]) + 1.3
 
-    # lower row, gates down
-    band_right = None
-    lower_y = inner_bottom + RING_CLEAR + len(gate_nets) * TRACK_PITCH + 0.3 + GATE_GAP + CONTACT + 0.3
+    # rows
+    lower_y = inner_bottom + RING_CLEAR + channel_height(gate_nets) + GATE_GAP + CONTACT + 0.3
+    upper_y = lower_y + row_height + 2 * STRIP_CLEAR + TAP_WIDTH
     lower_terms, lower_end = place_row(core, row_x, lower_y, lower[0], "down")
     side_terms, side_end = place_row(core, side_x, lower_y, lower[1], "down")
     lower_terms += side_terms
-
-    # upper row, gates up
-    upper_y = lower_y + row_height + 2 * STRIP_CLEAR + TAP_WIDTH
     upper_terms, upper_end = place_row(core, row_x, upper_y, upper[0], "up")
     side_terms, side_end_upper = place_row(core, side_x, upper_y, upper[1], "up")
     upper_terms += side_terms
     right = max(lower_end, side_end, upper_end, side_end_upper) + RING_CLEAR
-    band_right = right + TAP_WIDTH
+    above_y = upper_y + row_height + GATE_GAP + CONTACT + 0.3
+    top = above_y + channel_height(gate_nets) + RING_CLEAR
 
-    # tracks
-    below, _ = lay_tracks(core, gate_nets, inner_bottom + RING_CLEAR, bus_left, band_right)
-    above, top = lay_tracks(core, gate_nets, upper_y + row_height + GATE_GAP + CONTACT + 0.3,
-                            bus_left, band_right)
-    top += RING_CLEAR
-    step = row_height / (len(row_nets) + 1)
-    lower_row, upper_row = [], []
-    for index, net in enumerate(row_nets):
-        for row_y, placed in ((lower_y, lower_row), (upper_y, upper_row)):
-            level = row_y + (index + 1) * step
-            core.track(net, level, bus_left, band_right)
-            placed.append((net, level))
+    # tracks: gates outside the rows, drains and sources over the diffusion
+    lay_tracks(core, gate_nets, inner_bottom + RING_CLEAR, bus_left,
+               [terminal for terminal in lower_terms if terminal[0] == "gate"])
+    lay_tracks(core, gate_nets, above_y, bus_left,
+               [terminal for terminal in upper_terms if terminal[0] == "gate"])
+    for row_y, terminals in ((lower_y, lower_terms), (upper_y, upper_terms)):
+        lay_tracks(core, row_nets, row_y + (row_height - channel_height(row_nets)) / 2, bus_left,
+                   [terminal for terminal in terminals if terminal[0] == "sd"])
 
-    for terminal in lower_terms:
-        core.reach(terminal, below if terminal[0] == "gate" else lower_row)
-    for terminal in upper_terms:
-        core.reach(terminal, above if terminal[0] == "gate" else upper_row)
-
+    # guard ring, middle tap and well
     tap_kind = "n" if kind == "p" else "p"
     core.ring(inner_left, inner_bottom, right, top, tap_kind, ring_net)
     tap_strip(core, inner_left, right, lower_y + row_height + STRIP_CLEAR, tap_kind)
+    band_right = right + TAP_WIDTH
     if kind == "p":
         core.box("nwell", x - WELL_OVER_TAP, y - WELL_OVER_TAP,
                  band_right + WELL_OVER_TAP, top + TAP_WIDTH + WELL_OVER_TAP)
@@ -404,7 +401,7 @@ def two_row_band(core, bus_left, x, y, kind, ring_net, lower, upper, row_nets, g
 
 
 # ---------------------------------------------------------------------------
-# DAC band: unit array, switch and inverter column
+# DAC band: switch and inverter column, unit array
 # ---------------------------------------------------------------------------
 # Rows of the inner array, bottom first. Each digit is a unit of that bit,
 # R a reference unit, F the fixed unit, S the search unit and D a dummy.
@@ -421,16 +418,19 @@ ARRAY = [
 
 UNIT_DRAIN = {"R": "DR", "F": "FB", "S": "BS", "D": "VSS"}
 
+NET_ORDER = ["VSS", "DL", "DR", "B4", "B3", "B2", "B1", "B0", "BS", "FA", "VDD", "FB",
+             "T4B", "T3B", "T2B", "T1B", "T0B", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
+             "SB", "SEARCH", "RUN", "PD"]
+
 
 def unit_for(code):
     if code.isdigit():
         return nmos(f"B{code}", "DL", "VSS", UNIT)
-    drain = UNIT_DRAIN[code]
-    return nmos(drain, "VSS" if code == "D" else "DL", "VSS", UNIT)
+    return nmos(UNIT_DRAIN[code], "VSS" if code == "D" else "DL", "VSS", UNIT)
 
 
 def steering_rows():
-    """Switch column, one row of devices for each array row, bottom first."""
+    """Switch column, PMOS and NMOS devices for each array row, bottom first."""
     rows = [([], [])]
     for bit in range(5):
         rows.append(([pmos(f"B{bit}", f"T{bit}B", "FA", STEER),
@@ -446,100 +446,98 @@ def steering_rows():
     return rows
 
 
-NET_ORDER = ["VSS", "VDD", "DL", "DR", "B4", "B3", "B2", "B1", "B0", "FB", "BS", "FA",
-             "T4B", "T3B", "T2B", "T1B", "T0B", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
-             "SB", "SEARCH", "RUN", "PD"]
-
-
 def dac_band(core, bus_left, x, y):
-    codes = ["D" * (len(ARRAY[0]) + 2)] + ["D" + row + "D" for row in ARRAY] + ["D" * (len(ARRAY[0]) + 2)]
+    edge = "D" * (len(ARRAY[0]) + 2)
+    codes = [edge] + ["D" + row + "D" for row in ARRAY] + [edge]
     switches = steering_rows()
-    pitch = UNIT["length"] + 2 * SD_LENGTH + 0.6
-    array_left = x + TAP_WIDTH + RING_CLEAR
-    array_right = array_left + len(codes[0]) * pitch - 0.6
-    pmos_left = array_right + RING_CLEAR + TAP_WIDTH + 1.5 + TAP_WIDTH + RING_CLEAR
-    pmos_width = max(sum(d.span + FINGER_GAP for d in row[0]) for row in switches) - FINGER_GAP
-    nmos_left = pmos_left + pmos_width + RING_CLEAR + TAP_WIDTH + WELL_OVER_TAP + 0.4 + TAP_WIDTH + RING_CLEAR
-    nmos_width = max(sum(d.span + FINGER_GAP for d in row[1]) for row in switches) - FINGER_GAP
-    band_right = nmos_left + nmos_width + RING_CLEAR + TAP_WIDTH
+    rows = [([unit_for(code) for code in code_row], switches[index][0], switches[index][1])
+            for index, code_row in enumerate(codes)]
+    unit_gap = 0.6
 
-    # nets each channel carries: drains below, gates above
-    layout_rows = []
-    for index, code_row in enumerate(codes):
-        devices = [unit_for(code) for code in code_row]
-        layout_rows.append((devices, switches[index][0], switches[index][1]))
+    # columns from the bus side: NMOS switches, PMOS switches in their well, units
+    nmos_left = x + TAP_WIDTH + RING_CLEAR
+    nmos_right = nmos_left + max(row_width(row[2]) for row in rows)
+    well_left = nmos_right + RING_CLEAR + TAP_WIDTH + 0.4 + WELL_OVER_TAP
+    pmos_left = well_left + TAP_WIDTH + RING_CLEAR
+    pmos_right = pmos_left + max(row_width(row[1]) for row in rows)
+    well_right = pmos_right + RING_CLEAR + TAP_WIDTH
+    array_left = well_right + WELL_OVER_TAP + 1.5 + TAP_WIDTH + RING_CLEAR
+    array_right = array_left + row_width(rows[0][0], unit_gap)
+    band_right = array_right + RING_CLEAR + TAP_WIDTH
 
-    def row_nets(row, attribute):
-        found = {getattr(device, attribute) for group in row for device in group}
-        if attribute == "drain":
-            found |= {device.source for group in row for device in group}
+    def nets(row, terminal):
+        found = set()
+        for group in row:
+            for device in group:
+                found |= {device.gate} if terminal == "gate" else {device.drain, device.source}
         return [net for net in NET_ORDER if net in found]
 
-    # rows and channels upward
+    # heights: each channel holds the drains of the row below, then the gates of the row above
     level = y + TAP_WIDTH + RING_CLEAR
-    row_positions = []
-    channel_tracks = []
-    strips = []
-    for index, row in enumerate(layout_rows):
-        drain_nets = row_nets(layout_rows[index - 1], "drain") if index else []
-        drain_tracks, level = lay_tracks(core, drain_nets, level, bus_left, band_right)
-        gate_tracks, level = lay_tracks(core, row_nets(row, "gate"), level, bus_left, band_right)
-        channel_tracks.append((drain_tracks, gate_tracks))
-        row_y = level + GATE_GAP + CONTACT + 0.3
-        row_positions.append(row_y)
-        strips.append(row_y + UNIT["width"] + STRIP_CLEAR)
-        level = row_y + UNIT["width"] + 2 * STRIP_CLEAR + TAP_WIDTH
-    top_tracks, level = lay_tracks(core, row_nets(layout_rows[-1], "drain"), level, bus_left, band_right)
-    channel_tracks.append((top_tracks, []))
-    top = level + RING_CLEAR
+    channels, row_levels, strips = [], [], []
+    for index, row in enumerate(rows):
+        drains = nets(rows[index - 1], "sd") if index else []
+        gates = nets(row, "gate")
+        channels.append((level, drains, level + channel_height(drains), gates))
+        level += channel_height(drains) + channel_height(gates)
+        row_levels.append(level + GATE_GAP + CONTACT + 0.3)
+        strips.append(row_levels[-1] + UNIT["width"] + STRIP_CLEAR)
+        level = strips[-1] + TAP_WIDTH + STRIP_CLEAR
+    channels.append((level, nets(rows[-1], "sd"), None, []))
+    top = level + channel_height(channels[-1][1]) + RING_CLEAR
 
-    # devices
-    for index, (units, pmos_row, nmos_row) in enumerate(layout_rows):
-        row_y = row_positions[index]
-        above = channel_tracks[index + 1][0]
-        below = channel_tracks[index][1]
-        terminals, _ = place_row(core, array_left, row_y, units, "down", gap=pitch - units[0].span)
-        for terminal in terminals:
-            core.reach(terminal, below if terminal[0] == "gate" else above)
+    # devices, then the tracks that they reach
+    below = [[] for _ in channels]
+    above = [[] for _ in channels]
+    for index, (units, pmos_row, nmos_row) in enumerate(rows):
+        terminals, _ = place_row(core, array_left, row_levels[index], units, "down", gap=unit_gap)
         for left, devices in ((pmos_left, pmos_row), (nmos_left, nmos_row)):
             if devices:
-                terminals, _ = place_row(core, left, row_y, devices, "down")
-                for terminal in terminals:
-                    core.reach(terminal, below if terminal[0] == "gate" else above)
+                terminals += place_row(core, left, row_levels[index], devices, "down")[0]
+        below[index] += [terminal for terminal in terminals if terminal[0] == "gate"]
+        above[index + 1] += [terminal for terminal in terminals if terminal[0] == "sd"]
+    for index, (drain_level, drains, gate_level, gates) in enumerate(channels):
+        lay_tracks(core, drains, drain_level, bus_left, above[index])
+        if gates:
+            lay_tracks(core, gates, gate_level, bus_left, below[index])
 
     # guard rings and well
     inner_bottom = y + TAP_WIDTH
-    core.ring(x + TAP_WIDTH, inner_bottom, array_right + RING_CLEAR, top, "p", "VSS")
-    for level in strips[:-1]:
-        tap_strip(core, x + TAP_WIDTH, array_right + RING_CLEAR, level, "p")
-    well_left = pmos_left - RING_CLEAR - TAP_WIDTH
-    well_right = pmos_left + pmos_width + RING_CLEAR
-    core.ring(well_left + TAP_WIDTH, inner_bottom, well_right, top, "n", "VDD")
+    core.ring(x + TAP_WIDTH, inner_bottom, nmos_right + RING_CLEAR, top, "p", "VSS")
+    core.ring(well_left + TAP_WIDTH, inner_bottom, well_right - TAP_WIDTH, top, "n", "VDD")
     core.box("nwell", well_left - WELL_OVER_TAP, y - WELL_OVER_TAP,
-             well_right + TAP_WIDTH + WELL_OVER_TAP, top + TAP_WIDTH + WELL_OVER_TAP)
-    core.ring(nmos_left - RING_CLEAR, inner_bottom, band_right - TAP_WIDTH, top, "p", "VSS")
+             well_right + WELL_OVER_TAP, top + TAP_WIDTH + WELL_OVER_TAP)
+    core.ring(array_left - RING_CLEAR, inner_bottom, array_right + RING_CLEAR, top, "p", "VSS")
+    for level in strips[:-1]:
+        tap_strip(core, array_left - RING_CLEAR, array_right + RING_CLEAR, level, "p")
     return band_right, top + TAP_WIDTH
 
 
 # ---------------------------------------------------------------------------
 # Top cell
 # ---------------------------------------------------------------------------
+# The bus holds one metal 3 spine a net. The summing nodes FA and FB, and
+# the fold inputs GA and GB, are kept apart by a supply spine to hold
+# their coupling down.
 
 PORTS = ["VDD", "VSS", "INP", "INN", "VBT", "NB", "VREF", "PD", "RUN", "TRIM4", "TRIM3", "TRIM2",
          "TRIM1", "TRIM0", "SEARCH", "FA", "FB", "GA", "GB", "DL", "DR"]
-INNER = ["TP", "TN", "NTD", "B4", "B3", "B2", "B1", "B0", "BS", "T4B", "T3B", "T2B", "T1B", "T0B", "SB"]
+
+BUS = ["INP", "INN", "VREF", "VBT", "NB", "GA", "VDD", "GB", "TP", "NTD", "TN",
+       "FA", "VSS", "FB", "DL", "DR", "PD", "RUN", "SEARCH", "SB", "BS",
+       "TRIM4", "T4B", "B4", "TRIM3", "T3B", "B3", "TRIM2", "T2B", "B2",
+       "TRIM1", "T1B", "B1", "TRIM0", "T0B", "B0"]
 
 
 def build():
     core = Core("cmp_core")
-    bus = PORTS + INNER
-    band_left = len(bus) * SPINE_PITCH + BAND_GAP
+    band_left = len(BUS) * SPINE_PITCH + BAND_GAP
 
     _, top = dac_band(core, 0, band_left, 0)
     _, top = nmos_band(core, 0, band_left, top + BAND_GAP)
     pmos_band(core, 0, band_left, top + BAND_GAP)
 
-    core.spines(0, bus, PORTS)
+    core.spines(0, BUS, PORTS)
     core.vias()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(core.cell)
