@@ -12,7 +12,7 @@ BENCHES   := iq delay offset wakeup trim function common_mode
 LOGIC_RUN ?= build/logic/bench
 export TMPDIR ?= /tmp
 
-.PHONY: all cosim tables gds sizing typical test pytest logic-bench logic-reset signoff clean
+.PHONY: all cosim tables gds plot sizing typical test pytest logic-bench logic-reset signoff clean
 
 all: cosim tables gds typical
 
@@ -37,6 +37,10 @@ gds: build/gds/cmp_core.gds
 
 build/gds/cmp_core.gds: layout/core.py
 	$(PYTHON) layout/core.py $@
+
+# the committed picture of the core, drawn by KLayout's own Python
+plot: build/gds/cmp_core.gds
+	$${PYTHON_EXE:-python3} layout/plot.py $< doc/core_layout.png
 
 # ---------------------------------------------------------------------------
 # gm/ID tables
