@@ -73,7 +73,7 @@ UNIT     = dict(width=2.0,  length=8.0)
 STEER    = dict(width=0.42, length=0.5)
 INVERT_P = dict(width=0.84, length=0.15)
 INVERT_N = dict(width=0.42, length=0.15)
-PARK     = dict(width=0.42, length=0.15)
+SWITCH_N = dict(width=0.42, length=0.15)    # XMRS and XMRP
 FEED     = dict(width=8.5,  length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
 
 
@@ -121,12 +121,12 @@ class Core:
     def square(self, layer, xc, yc, size):
         self.box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
 
-    def contact_column(self, xc, y0, y1, net, layers=("licon",)):
-        """Contacts on a column of diffusion or tap, with li, mcon and metal 1 over them."""
+    def contact_column(self, xc, y0, y1):
+        """Licon, li and mcon up a column; returns the span that metal 1 must cover."""
         count = max(1, int((y1 - y0 - CONTACT) / LICON_PITCH + 1e-6) + 1)
         first = (y0 + y1) / 2 - (count - 1) * LICON_PITCH / 2
         for index in range(count):
-            self.square(layers[0], xc, first + index * LICON_PITCH, CONTACT)
+            self.square("licon", xc, first + index * LICON_PITCH, CONTACT)
         li_bottom = first - CONTACT / 2 - 0.09
         li_top = first + (count - 1) * LICON_PITCH + CONTACT / 2 + 0.09
         self.box("li", xc - CONTACT / 2, li_bottom, xc + CONTACT / 2, li_top)
@@ -171,7 +171,7 @@ class Core:
 
         terminals = []
         for net, xc in ((device.source, x + 0.15), (device.drain, right - 0.15)):
-            bottom, top = self.contact_column(xc, y + 0.06, y + width - 0.06, net)
+            bottom, top = self.contact_column(xc, y + 0.06, y + width - 0.06)
             terminals.append(("sd", net, xc, bottom, top))
         terminals.append(("gate", device.gate, gate_x, licon_y - CONTACT / 2 - 0.06,
                           licon_y + CONTACT / 2 + 0.06))
@@ -186,7 +186,7 @@ class Core:
         self.tracks.append((net, y))
 
     def reach(self, terminal, tracks):
-        """Metal 1 from a terminal to the nearest track of its net among tracks."""
+        """Metal 1 from a terminal to the nearest track of its net."""
         _, net, xc, bottom, top = terminal
         levels = [y for name, y in tracks if name == net]
         if not levels:
@@ -201,7 +201,7 @@ class Core:
         self.box("met1", xc - STRIP / 2, bottom_end, xc + STRIP / 2, top_end, net)
 
     def ring(self, x0, y0, x1, y1, kind, net):
-        """Guard ring of taps round an inner box, with metal 1 over it."""
+        """Tap ring with metal 1 round an inner box."""
         implant = "nsdm" if kind == "n" else "psdm"
         sides = [(x0 - TAP_WIDTH, y0 - TAP_WIDTH, x1 + TAP_WIDTH, y0),
                  (x0 - TAP_WIDTH, y1, x1 + TAP_WIDTH, y1 + TAP_WIDTH),
@@ -211,7 +211,7 @@ class Core:
             self.box("tap", left, bottom, right, top)
             self.box(implant, left - IMPLANT, bottom - IMPLANT, right + IMPLANT, top + IMPLANT)
         for xc in (x0 - TAP_WIDTH / 2, x1 + TAP_WIDTH / 2):
-            bottom, top = self.contact_column(xc, y0 + 0.1, y1 - 0.1, net)
+            self.contact_column(xc, y0 + 0.1, y1 - 0.1)
             self.box("met1", xc - STRIP / 2, y0 - TAP_WIDTH, xc + STRIP / 2, y1 + TAP_WIDTH, net)
         for yc in (y0 - TAP_WIDTH / 2, y1 + TAP_WIDTH / 2):
             self.contact_row(yc, x0 + 0.1, x1 - 0.1)
@@ -252,11 +252,8 @@ class Core:
                     self.square(cut, xc, yc, size)
 
     def spines(self, x0, nets, ports):
-        """One metal 3 spine for each net in the bus, joining its tracks.
-
-        A port with no device in the core gets a short spine of its own at
-        the top of the bus, so that it keeps its pin.
-        """
+        """One metal 3 spine a net, pins on the ports."""
+        # NB has no device in the core: it keeps a short spine at the top so that its pin remains.
         top_level = max(y for _, y in self.tracks)
         for index, net in enumerate(nets):
             levels = [y for name, y in self.tracks if name == net] or [top_level]
@@ -328,6 +325,9 @@ def pmos_band(core, bus_left, x, y):
     tail = pmos("TP", "VBT", "VDD", TAIL_P)
     switch = pmos("NTD", "VREF", "TP", SWITCH_P)
     feed = pmos("DR", "VBT", "VDD", FEED)
+
+    # The feed's two fingers flank the tail, so the unit current follows the
+    # tail current across a gradient and the trim step keeps its size.
     upper = [dummy] + [side_a, side_b, side_b, side_a] * 3 + [dummy]
     lower = [dummy] + [side_b, side_a, side_a, side_b] * 3 + [dummy]
     upper_side = [feed] + [tail] * 8 + [feed] + [switch] * 8
@@ -441,8 +441,8 @@ def steering_rows():
                   pmos("BS", "SEARCH", "VDD", STEER),
                   pmos("SB", "SEARCH", "VDD", INVERT_P)],
                  [nmos("SB", "SEARCH", "VSS", INVERT_N),
-                  nmos("DR", "RUN", "DL", PARK),
-                  nmos("DL", "PD", "VSS", PARK)]))
+                  nmos("DR", "RUN", "DL", SWITCH_N),
+                  nmos("DL", "PD", "VSS", SWITCH_N)]))
     return rows
 
 

@@ -2,8 +2,6 @@
 # ---------------------------------------------------------------------------
 # plot.py  Renders the built core GDS to a PNG
 # ---------------------------------------------------------------------------
-# Needs the klayout module, which $PYTHON_EXE has:
-#   $PYTHON_EXE layout/plot.py build/gds/cmp_core.gds doc/core_layout.png
 
 import os
 import sys
