@@ -1,8 +1,7 @@
 * ---------------------------------------------------------------------------
 * cmp_core.spice  Common-centroid core: input pairs and trim DAC
 * ---------------------------------------------------------------------------
-* NB has no device in the core. It stays a port so that the drawn core keeps
-* the pin row of the floorplan.
+* NB reaches no device in the core, and is kept in the port list.
 
 .include cells/cmp_input.spice
 .include cells/cmp_trimdac.spice

@@ -105,6 +105,7 @@ class Core:
         self.cell = gdstk.Cell(name)
         self.wires = {"met1": [], "met2": [], "met3": []}
         self.tracks = []
+        self.spine_x = {net: SPINE_PITCH / 2 + index * SPINE_PITCH for index, net in enumerate(BUS)}
 
     # -----------------------------------------------------------------------
     # Shapes
@@ -251,13 +252,12 @@ class Core:
                     placed.append((cut, xc, yc))
                     self.square(cut, xc, yc, size)
 
-    def spines(self, x0, nets, ports):
+    def spines(self, ports):
         """One metal 3 spine a net, pins on the ports."""
         # NB has no device in the core: it keeps a short spine at the top so that its pin remains.
         top_level = max(y for _, y in self.tracks)
-        for index, net in enumerate(nets):
+        for net, xc in self.spine_x.items():
             levels = [y for name, y in self.tracks if name == net] or [top_level]
-            xc = x0 + SPINE_PITCH / 2 + index * SPINE_PITCH
             bottom, top = min(levels) - 0.35, max(levels) + 0.35
             self.box("met3", xc - SPINE / 2, bottom, xc + SPINE / 2, top, net)
             if net in ports:
@@ -300,15 +300,15 @@ def channel_height(nets):
     return len(nets) * TRACK_PITCH + (0.3 if nets else 0)
 
 
-def lay_tracks(core, nets, y, bus_left, terminals):
-    """Tracks upward from y, each from the bus to the last terminal of its net."""
+def lay_tracks(core, nets, y, terminals):
+    """Tracks upward from y, each from its spine to the last terminal of its net."""
     placed = []
     for index, net in enumerate(nets):
         ends = [xc for _, name, xc, *_ in terminals if name == net]
         if not ends:
             continue
         level = y + TRACK_PITCH / 2 + index * TRACK_PITCH
-        core.track(net, level, bus_left, max(ends) + STRIP / 2 + 0.3)
+        core.track(net, level, core.spine_x[net] - SPINE / 2 - 0.2, max(ends) + STRIP / 2 + 0.3)
         placed.append((net, level))
     for terminal in terminals:
         core.reach(terminal, placed)
@@ -318,7 +318,7 @@ def lay_tracks(core, nets, y, bus_left, terminals):
 # PMOS band: pair ABBA over BAAB, tail, feed and current switch
 # ---------------------------------------------------------------------------
 
-def pmos_band(core, bus_left, x, y):
+def pmos_band(core, x, y):
     dummy = pmos("VDD", "VDD", "VDD", PAIR_P)
     side_a = pmos("GA", "INP", "TP", PAIR_P)
     side_b = pmos("GB", "INN", "TP", PAIR_P)
@@ -332,7 +332,7 @@ def pmos_band(core, bus_left, x, y):
     lower = [dummy] + [side_b, side_a, side_a, side_b] * 3 + [dummy]
     upper_side = [feed] + [tail] * 8 + [feed] + [switch] * 8
     lower_side = [switch] * 16
-    return two_row_band(core, bus_left, x, y, "p", "VDD",
+    return two_row_band(core, x, y, "p", "VDD",
                         (lower, lower_side), (upper, upper_side),
                         ["GA", "TP", "GB", "NTD", "DR", "VDD"],
                         ["INP", "INN", "VBT", "VREF", "VDD"])
@@ -342,7 +342,7 @@ def pmos_band(core, bus_left, x, y):
 # NMOS band: pair ABBA over BAAB and tail mirror
 # ---------------------------------------------------------------------------
 
-def nmos_band(core, bus_left, x, y):
+def nmos_band(core, x, y):
     dummy = nmos("VSS", "VSS", "VSS", PAIR_N)
     side_a = nmos("FA", "INP", "TN", PAIR_N)
     side_b = nmos("FB", "INN", "TN", PAIR_N)
@@ -353,13 +353,13 @@ def nmos_band(core, bus_left, x, y):
     lower = [dummy] + [side_b, side_a, side_a, side_b] * 2 + [dummy]
     upper_side = [mirror_dummy, diode, tail, mirror_dummy]
     lower_side = [mirror_dummy, tail, diode, mirror_dummy]
-    return two_row_band(core, bus_left, x, y, "n", "VSS",
+    return two_row_band(core, x, y, "n", "VSS",
                         (lower, lower_side), (upper, upper_side),
                         ["FA", "TN", "FB", "NTD", "VSS"],
                         ["INP", "INN", "NTD", "VSS"])
 
 
-def two_row_band(core, bus_left, x, y, kind, ring_net, lower, upper, row_nets, gate_nets):
+def two_row_band(core, x, y, kind, ring_net, lower, upper, row_nets, gate_nets):
     """Two rows with gates facing out, tracks over the diffusion, guard ring round."""
     inner_left = x + TAP_WIDTH
     inner_bottom = y + TAP_WIDTH
@@ -381,12 +381,12 @@ def two_row_band(core, bus_left, x, y, kind, ring_net, lower, upper, row_nets, g
     top = above_y + channel_height(gate_nets) + RING_CLEAR
 
     # tracks: gates outside the rows, drains and sources over the diffusion
-    lay_tracks(core, gate_nets, inner_bottom + RING_CLEAR, bus_left,
+    lay_tracks(core, gate_nets, inner_bottom + RING_CLEAR,
                [terminal for terminal in lower_terms if terminal[0] == "gate"])
-    lay_tracks(core, gate_nets, above_y, bus_left,
+    lay_tracks(core, gate_nets, above_y,
                [terminal for terminal in upper_terms if terminal[0] == "gate"])
     for row_y, terminals in ((lower_y, lower_terms), (upper_y, upper_terms)):
-        lay_tracks(core, row_nets, row_y + (row_height - channel_height(row_nets)) / 2, bus_left,
+        lay_tracks(core, row_nets, row_y + (row_height - channel_height(row_nets)) / 2,
                    [terminal for terminal in terminals if terminal[0] == "sd"])
 
     # guard ring, middle tap and well
@@ -446,7 +446,7 @@ def steering_rows():
     return rows
 
 
-def dac_band(core, bus_left, x, y):
+def dac_band(core, x, y):
     edge = "D" * (len(ARRAY[0]) + 2)
     codes = [edge] + ["D" + row + "D" for row in ARRAY] + [edge]
     switches = steering_rows()
@@ -497,9 +497,9 @@ def dac_band(core, bus_left, x, y):
         below[index] += [terminal for terminal in terminals if terminal[0] == "gate"]
         above[index + 1] += [terminal for terminal in terminals if terminal[0] == "sd"]
     for index, (drain_level, drains, gate_level, gates) in enumerate(channels):
-        lay_tracks(core, drains, drain_level, bus_left, above[index])
+        lay_tracks(core, drains, drain_level, above[index])
         if gates:
-            lay_tracks(core, gates, gate_level, bus_left, below[index])
+            lay_tracks(core, gates, gate_level, below[index])
 
     # guard rings and well
     inner_bottom = y + TAP_WIDTH
@@ -516,28 +516,28 @@ def dac_band(core, bus_left, x, y):
 # ---------------------------------------------------------------------------
 # Top cell
 # ---------------------------------------------------------------------------
-# The bus holds one metal 3 spine a net. The summing nodes FA and FB, and
-# the fold inputs GA and GB, are kept apart by a supply spine to hold
-# their coupling down.
+# The bus holds one metal 3 spine a net, left to right. The analog nets sit
+# nearest the devices to keep their tracks short, and a supply spine keeps
+# FA from FB and GA from GB.
 
 PORTS = ["VDD", "VSS", "INP", "INN", "VBT", "NB", "VREF", "PD", "RUN", "TRIM4", "TRIM3", "TRIM2",
          "TRIM1", "TRIM0", "SEARCH", "FA", "FB", "GA", "GB", "DL", "DR"]
 
-BUS = ["INP", "INN", "VREF", "VBT", "NB", "GA", "VDD", "GB", "TP", "NTD", "TN",
-       "FA", "VSS", "FB", "DL", "DR", "PD", "RUN", "SEARCH", "SB", "BS",
+BUS = ["NB", "PD", "RUN", "SEARCH", "SB", "BS",
        "TRIM4", "T4B", "B4", "TRIM3", "T3B", "B3", "TRIM2", "T2B", "B2",
-       "TRIM1", "T1B", "B1", "TRIM0", "T0B", "B0"]
+       "TRIM1", "T1B", "B1", "TRIM0", "T0B", "B0",
+       "DL", "DR", "VREF", "VBT", "INP", "INN", "NTD", "TN", "FA", "VSS", "FB", "TP", "GA", "VDD", "GB"]
 
 
 def build():
     core = Core("cmp_core")
     band_left = len(BUS) * SPINE_PITCH + BAND_GAP
 
-    _, top = dac_band(core, 0, band_left, 0)
-    _, top = nmos_band(core, 0, band_left, top + BAND_GAP)
-    pmos_band(core, 0, band_left, top + BAND_GAP)
+    _, top = dac_band(core, band_left, 0)
+    _, top = nmos_band(core, band_left, top + BAND_GAP)
+    pmos_band(core, band_left, top + BAND_GAP)
 
-    core.spines(0, BUS, PORTS)
+    core.spines(PORTS)
     core.vias()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(core.cell)
