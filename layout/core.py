@@ -473,13 +473,16 @@ def dac_band(core, x, y):
         return [net for net in NET_ORDER if net in found]
 
     # heights: each channel holds the drains of the row below, then the gates of the row above
+    # Every channel is as tall as the fullest one, so the rows keep one pitch
+    # and the placement stays common-centroid in distance, not only in order.
+    contents = [(nets(rows[index - 1], "sd") if index else [], nets(row, "gate"))
+                for index, row in enumerate(rows)]
+    tallest = max(channel_height(drains) + channel_height(gates) for drains, gates in contents)
     level = y + TAP_WIDTH + RING_CLEAR
     channels, row_levels, strips = [], [], []
-    for index, row in enumerate(rows):
-        drains = nets(rows[index - 1], "sd") if index else []
-        gates = nets(row, "gate")
-        channels.append((level, drains, level + channel_height(drains), gates))
-        level += channel_height(drains) + channel_height(gates)
+    for drains, gates in contents:
+        channels.append((level, drains, level + tallest - channel_height(gates), gates))
+        level += tallest
         row_levels.append(level + GATE_GAP + CONTACT + 0.3)
         strips.append(row_levels[-1] + UNIT["width"] + STRIP_CLEAR)
         level = strips[-1] + TAP_WIDTH + STRIP_CLEAR
