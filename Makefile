@@ -38,7 +38,7 @@ gds: build/gds/cmp_core.gds
 build/gds/cmp_core.gds: layout/core.py
 	$(PYTHON) layout/core.py $@
 
-# the committed picture of the core, drawn by KLayout's own Python
+# committed core picture
 plot: build/gds/cmp_core.gds
 	$${PYTHON_EXE:-python3} layout/plot.py $< doc/core_layout.png
 
