@@ -12,9 +12,9 @@ BENCHES   := iq delay offset wakeup trim function common_mode
 LOGIC_RUN ?= build/logic/bench
 export TMPDIR ?= /tmp
 
-.PHONY: all cosim tables sizing typical test pytest logic-bench logic-reset signoff long-record clean
+.PHONY: all cosim tables gds plot sizing typical test pytest logic-bench logic-reset signoff long-record clean
 
-all: cosim tables typical
+all: cosim tables gds typical
 
 # ---------------------------------------------------------------------------
 # Trim state machine for d_cosim
@@ -28,6 +28,19 @@ cosim: build/cosim/trim_sar_cosim.so
 build/cosim/trim_sar_cosim.so: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && { ngspice vlnggen -- -j 2 --top-module trim_sar_cosim ../../rtl/trim_sar.sv ../../rtl/trim_sar_cosim.sv > vlnggen.log 2>&1 && mv .so trim_sar_cosim.so || { cat vlnggen.log; exit 1; }; }
+
+# ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+
+gds: build/gds/cmp_core.gds
+
+build/gds/cmp_core.gds: layout/core.py
+	$(PYTHON) layout/core.py $@
+
+# committed core picture
+plot: build/gds/cmp_core.gds
+	$${PYTHON_EXE:-python3} layout/plot.py $< doc/core_layout.png
 
 # ---------------------------------------------------------------------------
 # gm/ID tables
@@ -58,7 +71,7 @@ typical: cosim
 # Tests
 # ---------------------------------------------------------------------------
 
-test: cosim pytest logic-bench signoff
+test: cosim gds pytest logic-bench signoff
 
 pytest: cosim tables
 	$(PYTHON) -m pytest -q tests
@@ -73,7 +86,7 @@ logic-reset:
 	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_RUN)/trim_sar_reset_tb.vvp tb/trim_sar_reset_tb.sv rtl/trim_sar.sv
 	vvp -N $(LOGIC_RUN)/trim_sar_reset_tb.vvp
 
-signoff:
+signoff: gds
 	for config in $(CONFIGS); do $(SIGNOFF) run $(SIGNOFF_FLAGS) $$config || exit 1; done
 
 # ---------------------------------------------------------------------------
