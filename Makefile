@@ -8,7 +8,7 @@ SIGNOFF   ?= signoff
 SIGNOFF_FLAGS ?=
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES   := iq delay offset wakeup trim function common_mode
+BENCHES   := iq delay offset wakeup wakeup_trimmed dac_wake servo trim function powerup
 LOGIC_RUN ?= build/logic/bench
 export TMPDIR ?= /tmp
 
@@ -62,10 +62,13 @@ sizing: tables
 # signoff sim exits non-zero on any missed row, open ones too. Every bench is
 # run and printed here, and the judgement is left to make test.
 
-typical: cosim
+# common_mode probes devices by their schematic names, which the extracted
+# core renumbers, so it runs on the schematic.
+typical: cosim gds
 	for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/comparator.toml $$bench --corner tt --samples 0 || echo "$$bench: see the rows above"; \
 	done
+	$(SIGNOFF) sim signoff/comparator.toml common_mode --corner tt --schematic || echo "common_mode: see the figures above"
 
 # ---------------------------------------------------------------------------
 # Tests
