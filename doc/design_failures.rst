@@ -98,3 +98,48 @@ figures.
   and fail when the first two points are not below half of VDD or the last
   is not above it. The offset and trim benches hand their fine sweeps to the
   offset extractor, which interpolates every interval itself.
+
+5 Servo phase margin of 25 degrees
+----------------------------------
+
+The first follower servo of the split fast start, an OTA in unity gain from
+DR to DL with 0.2 pF on DR, crossed unity gain near 410 kHz with about 40
+degrees more phase lag than its two poles explain, and DL rang after phase A
+(servo bench, tt). The reference units (W = 2 um, L = 8 um) at 2 nA have an
+fT near 125 kHz, so they add delay above that frequency. DR was given
+0.65 pF, which keeps the unity gain at 108 to 178 kHz and gives 54 to 70
+degrees at the four corners (``signoff sim signoff/comparator.toml servo
+--corner C``, schematic).
+
+6 DL kicked by 2 mV when the servo ended
+----------------------------------------
+
+Closing the reference's diode switch with the compensation capacitor still
+on DR dumped that capacitor's charge into DL, because DR sits one OTA offset
+(about 4 mV) from DL. The fall of the OTA's tail also coupled into DL through
+the pair's gates. The kick was -2.1 to -2.6 mV at every corner and decayed
+only with the diode's 5 us time constant. The capacitor is now switched off
+DR before the diode switch closes, and the OTA pair and output switch were
+made smaller. DL's error 5 us after PD falls dropped to 0.4 to 1.6 mV
+without mismatch (dac_wake bench, four corners).
+
+7 Servo not settled at ss_cold with mismatch
+--------------------------------------------
+
+Sample 5 at ss_cold was still 6.6 mV off its final level 5 us after PD fell,
+because phase A lands DL only to within the OTA's offset and the short
+replica's mismatch. The servo phase at ss_cold was lengthened from 1.6 us to
+about 2.5 us (timer capacitor L from 4 um to 5.4 um). The worst of 20
+samples is now 3.93 mV on the schematic and 3.16 mV on the extracted core
+(dac_wake bench, ss_cold).
+
+8 Drawn core: devices too far from a tap
+----------------------------------------
+
+In the first drawn core, Magic's full DRC reported the latch-up rules LU.2
+and LU.3 on the middle of the 12.5 um pair rows and on the inner DAC rows.
+Guard rings round each group left those diffusions more than 15 um from any
+tap. A tap strip now runs across each ring between the two pair rows and
+between neighbouring DAC unit rows, butting the ring at both ends. The core
+is clean in Magic's full rules and in the KLayout deck (``signoff run
+signoff/core.toml``).
