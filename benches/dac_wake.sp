@@ -3,7 +3,8 @@
 * dac_wake.sp  DAC gate line after power-down, codes 0 and 31
 * ---------------------------------------------------------------------------
 .include ../cells/comparator.spice
-.param vdd=1.8 vcm=0.9 bits=0 asleep=0
+.param vdd=1.8 vcm=0.9 bits=0 asleep=0 pulse=0
+.param short={pulse > 0} width={short ? pulse : 0.5u}
 
 * supplies
 VDD     vdd   0  {vdd}
@@ -20,8 +21,11 @@ VID     inp_s inn_s  0
 RIP     inp_s inp    1k
 RIN     inn_s inn    1k
 
-* PD falls 10 ns into the run
-VPD     pd    0  pwl(0 {vdd*asleep} 10n {vdd*asleep} 20n 0)
+* PD falls at 1.02 us. A pulse parameter of 0 keeps it high from the start,
+* as after a long power-down; a positive one wakes the part from an awake
+* operating point with a PD pulse of that width.
+VPD     pd    0  pwl(0 {vdd*asleep*(1-short)} {1.01u-width} {vdd*asleep*(1-short)}
++                    {1.01u-width+10n} {vdd*asleep} 1.01u {vdd*asleep} 1.02u 0)
 VT4     t4    0  {vdd*bits}
 VT3     t3    0  {vdd*bits}
 VT2     t2    0  {vdd*bits}
@@ -49,10 +53,10 @@ foreach bits 0 1
   * wake-up, error taken from 5 us after PD falls
   alterparam asleep = 1
   reset
-  tran 10n 8u
-  meas tran high max v(xdut.dl) from=5.02u to=8u
-  meas tran low  min v(xdut.dl) from=5.02u to=8u
-  meas tran at_end find v(xdut.dl) at=8u
+  tran 10n 9u
+  meas tran high max v(xdut.dl) from=6.02u to=9u
+  meas tran low  min v(xdut.dl) from=6.02u to=9u
+  meas tran at_end find v(xdut.dl) at=9u
   let error = max(abs(high - $final), abs(low - $final)) * 1e3
   let drift = (at_end - $final) * 1e3
   echo "case bits $bits final $final error_mv $&error end_mv $&drift"
