@@ -12,7 +12,7 @@ BENCHES   := iq delay offset wakeup wakeup_trimmed dac_wake servo trim function 
 LOGIC_RUN ?= build/logic/bench
 export TMPDIR ?= /tmp
 
-.PHONY: all cosim tables gds plot sizing typical test pytest logic-bench logic-reset signoff long-record clean
+.PHONY: all cosim tables gds plot sizing typical test pytest logic-bench logic-reset signoff long-record crossings clean
 
 all: cosim tables gds typical
 
@@ -111,6 +111,13 @@ long-record: cosim
 	  --section "Offset before trim, 200 samples" "$(OFFSET_RECORD)" $(RECORDS)/offset/spec/values.csv \
 	  --section "Offset after trim, 100 samples" "$(TRIM_RECORD)" $(RECORDS)/trim/spec/values.csv \
 	  doc/long_record.rst
+
+# ---------------------------------------------------------------------------
+# Crossings record, outside CI
+# ---------------------------------------------------------------------------
+
+crossings: cosim gds
+	signoff/records/crossings.sh $(RECORDS)/crossings doc/crossings_record.rst $(RECORD_JOBS)
 
 clean:
 	rm -rf build

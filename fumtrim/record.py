@@ -9,12 +9,15 @@ listed as a miss."""
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from collections import OrderedDict
 from pathlib import Path
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
+FIGURE_LINE = re.compile(r"^\w+ [^:]+: \w+=")
+ERROR_WORD = re.compile(r"error|fail|void", re.I)
 
 
 def read_limits(paths):
@@ -134,16 +137,42 @@ def section(title, command, summary):
             "The table gives each row at each condition.", "", *table(summary), "", *miss_lines(summary), ""]
 
 
+def read_log(path):
+    """Bench and row lines of a saved signoff sim output; one with no bench figure fails."""
+    lines = [line.rstrip() for line in Path(path).read_text().splitlines() if line.strip()]
+    figures = [line for line in lines if FIGURE_LINE.match(line)]
+    if not figures:
+        raise ValueError(f"{path}: no bench figures")
+    return [line for line in lines if not line.startswith("Not a sign-off")]
+
+
+def log_section(title, command, path):
+    lines = read_log(path)
+    unmet = [line for line in lines if line.startswith("row ") and ", met" not in line]
+    unmet += [line for line in lines if not line.startswith("row ") and ERROR_WORD.search(line)]
+    text = [title, "-" * len(title), "", "Made by::", "", f"   {command}", "",
+            "It printed::", "", *(f"   {line}" for line in lines), ""]
+    if unmet:
+        text += ["These lines report a row that is not met, or an error:", "", *(f"- ``{line}``" for line in unmet), ""]
+    else:
+        text += ["Every row that it judged is met.", ""]
+    return text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--limits", action="append", required=True, help="limits or configuration file")
-    parser.add_argument("--section", nargs=3, action="append", required=True,
-                        metavar=("TITLE", "COMMAND", "VALUES_CSV"), help="one record section")
+    parser.add_argument("--section", nargs=3, action="append", default=[],
+                        metavar=("TITLE", "COMMAND", "VALUES_CSV"), help="one section from sampled values")
+    parser.add_argument("--log", nargs=3, action="append", default=[],
+                        metavar=("TITLE", "COMMAND", "OUTPUT"), help="one section from printed figures")
     parser.add_argument("--heading", required=True)
     parser.add_argument("--intro", default="")
     parser.add_argument("output")
     args = parser.parse_args(argv)
 
+    if not args.section and not args.log:
+        parser.error("give at least one --section or --log")
     limits = read_limits(args.limits)
     lines = [args.heading, "=" * len(args.heading), "",
              "Written by fumtrim/record.py from the values that each command below left.", ""]
@@ -151,6 +180,8 @@ def main(argv=None):
         lines += [args.intro, ""]
     for title, command, values in args.section:
         lines += section(title, command, summarise(read_values(values), limits))
+    for title, command, output in args.log:
+        lines += log_section(title, command, output)
     Path(args.output).write_text("\n".join(lines))
     print(f"wrote {args.output}")
 

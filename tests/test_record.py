@@ -99,3 +99,21 @@ def test_document_lists_misses(tmp_path):
     text = output.read_text()
     assert "offset_untrimmed at tt temp=27 sample 3: -11 mV" in text
     assert "delay at ss_cold vdd=1.98: 3.5 us" in text
+
+
+def test_log_keeps_figures_and_lists_misses(tmp_path):
+    lines = record.log_section("Fast and hot at 1.62 V", "signoff sim", CASES / "record_log.txt")
+    text = "\n".join(lines)
+    assert "   iq ff_hot vdd=1.62: i_high=-3.8493e-06, b_high=9.9991e-07, iq_ua=4.8492..5.1112" in text
+    assert "- ``row delay_stretch, missed on the schematic" in text
+    assert "- ``common_mode ff_hot vdd=1.62: ngspice: Error" in text
+    assert "- ``row quiescent_current" not in text
+    assert "Not a sign-off" not in text
+
+
+@pytest.mark.parametrize("text", ["", "Not a sign-off.\n", "row delay, met on the schematic: 1 us\n"])
+def test_log_without_figures_fails(tmp_path, text):
+    path = tmp_path / "output.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        record.read_log(path)
