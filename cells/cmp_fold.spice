@@ -1,27 +1,24 @@
 * ---------------------------------------------------------------------------
 * cmp_fold.spice  Folded-cascode summing stage
 * ---------------------------------------------------------------------------
-* FA and FB take the NMOS pair drains and the trim DAC, GA and GB the PMOS
-* pair drains. A low-voltage cascode NMOS mirror folds the two sides onto
-* the single-ended output OUTS.
 
-.subckt cmp_fold VDD VSS VBP VCP VCN PD PDB FA FB GA GB OUTS
+.subckt cmp_fold VDD VSS VBP VCP VCN PD PDB FA FB GA GB X OUTS
 
 * PMOS sources, 0.75 uA
-XMPS1 FA   VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=4    L=12   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ gm/ID near 8, W*L 48 um2 for 0.85 mV sigma
+XMPS1 FA   VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=4    L=12   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ gm/ID near 7, W*L 48 um2 for 0.85 mV sigma
 XMPS2 FB   VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=4    L=12   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * PMOS cascodes
-XMPC1 X    VCP  FA   VDD  sky130_fd_pr__pfet_01v8 W=8    L=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ weak inversion, low VGS keeps the sources saturated
-XMPC2 OUTS VCP  FB   VDD  sky130_fd_pr__pfet_01v8 W=8    L=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMPC1 X    VCP  FA   VDD  sky130_fd_pr__pfet_01v8 W=8    L=0.5  nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ short for a low VSG, small for the swing of FB at each decision
+XMPC2 OUTS VCP  FB   VDD  sky130_fd_pr__pfet_01v8 W=8    L=0.5  nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * NMOS cascodes
-XMNC1 X    VCN  GA   VSS  sky130_fd_pr__nfet_01v8 W=4    L=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ weak inversion
-XMNC2 OUTS VCN  GB   VSS  sky130_fd_pr__nfet_01v8 W=4    L=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMNC1 X    VCN  GA   VSS  sky130_fd_pr__nfet_01v8 W=4    L=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ weak inversion, 2 um2 of gate on the swing of GB
+XMNC2 OUTS VCN  GB   VSS  sky130_fd_pr__nfet_01v8 W=4    L=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * NMOS mirror
-XMNM1 GA   X    VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=15   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ W*L 30 um2 for 0.6 mV sigma, W above 1 um
-XMNM2 GB   X    VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=15   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNM1 GA   X    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1.5  L=20   nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ W*L 30 um2, gm/ID at most 10 at 0.5 uA and ss_cold
+XMNM2 GB   X    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1.5  L=20   nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58
 
 * power-down parking
 XMPPA FA   PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42

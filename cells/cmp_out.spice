@@ -1,17 +1,22 @@
 * ---------------------------------------------------------------------------
-* cmp_out.spice  Starved first inverter and output inverter
+* cmp_out.spice  Output stage referenced to the mirror diode
 * ---------------------------------------------------------------------------
-* OUTS swings to within 0.3 V of each rail, so the first inverter is starved
-* to 0.1 uA on both sides. In power-down Y is pulled to VDD and OUTS to VSS,
-* which leaves OUT low while every starving device is off.
+* The first stage compares OUTS with the mirror diode X. A small NMOS on
+* OUTS alone trips 0.1 V to 0.27 V below X, because X sits at the mirror's
+* far higher current density.
 
-.subckt cmp_out VDD VSS VBP NB PD PDB OUTS OUT
+.subckt cmp_out VDD VSS VBP NB PD PDB X OUTS OUT
 
-* first inverter, starved
-XMPS  NP   VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.53 L=12   nf=1 ad=0.154 as=0.154 pd=1.64  ps=1.64   $ 0.1 of the VBP diode, 0.1 uA
-XMPI  Y    OUTS NP   VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMNI  Y    OUTS NN   VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMNS  NN   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=8    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ one NB unit, 0.1 uA
+* first stage, pair against X
+XMNT  TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=8    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ one NB unit, 0.1 uA
+XMNA  DIODE OUTS TAIL VSS sky130_fd_pr__nfet_01v8 W=2    L=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1 um2 on OUTS
+XMNB  DRIVE X   TAIL VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMPA  DIODE DIODE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMPB  DRIVE DIODE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* second stage, rail to rail
+XMPY  Y    DRIVE VDD VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ twice XMPB for twice its current, trips at the pair's balance
+XMNY  Y    NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=8    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ one NB unit, 0.1 uA
 
 * output inverter
 XMPO  OUT  Y    VDD  VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ drives two inv_1 in 10 ns
@@ -19,6 +24,9 @@ XMNO  OUT  Y    VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15 nf=1 ad=0.145 as
 
 * power-down clamps
 XMPPY Y    PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMPPD DIODE PDB VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMPPR DRIVE PDB VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMNPT TAIL PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMNPO OUTS PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 .ends cmp_out
