@@ -8,11 +8,13 @@ SIGNOFF   ?= signoff
 SIGNOFF_FLAGS ?=
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES   := iq delay offset wakeup trim function common_mode
+BENCHES   := iq delay offset wakeup trim function common_mode offset_map
 LOGIC_RUN ?= build/logic/bench
+MAP_RUN   ?= build/offset_map
+MAP_JOBS  ?= 2
 export TMPDIR ?= /tmp
 
-.PHONY: all cosim tables sizing typical test pytest logic-bench logic-reset signoff clean
+.PHONY: all cosim tables sizing typical offset-map test pytest logic-bench logic-reset signoff clean
 
 all: cosim tables typical
 
@@ -53,6 +55,20 @@ typical: cosim
 	for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/comparator.toml $$bench --corner tt --samples 0 || echo "$$bench: see the rows above"; \
 	done
+
+# ---------------------------------------------------------------------------
+# Offset map over supply and temperature
+# ---------------------------------------------------------------------------
+# A missed row makes signoff sim exit non-zero, and the record is written
+# met or not. A run that failed leaves no figures, and the record step fails.
+
+MAP_SIM := $(SIGNOFF) sim signoff/comparator.toml offset_map --corner tt,ss_cold,ss_hot,ff_hot \
+           --at vdd=1.62,1.8,1.98 --at temp=-40,27,85 --samples 0
+
+offset-map:
+	-$(MAP_SIM) -j $(MAP_JOBS) --out $(MAP_RUN)
+	$(PYTHON) -m fumtrim.offset_map $(MAP_RUN)/spec/offset_map --expect 36 \
+	  --csv doc/offset_map.csv --rst doc/offset_map.rst --command "$(MAP_SIM)"
 
 # ---------------------------------------------------------------------------
 # Tests
