@@ -34,8 +34,8 @@ XMPP3 VCP  PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as
 
 * NMOS cascode gate VCN, 0.2 uA
 XMPB4 VCN  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=1.07 L=12   nf=1 ad=0.31  as=0.31  pd=2.72  ps=2.72   $ 0.2 of the VBP diode, 0.2 uA
-XMNB4A VCN  VCN  VCNMID VSS sky130_fd_pr__nfet_01v8 W=0.5  L=20   nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ one diode of L = 40 um in two parts, GA 80 mV beyond the mirror's vdsat
-XMNB4B VCNMID VCN VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=20   nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ 0.5 um wide: the ss model returns NaN for 0.42 um by 20 um at low VDS
+XMNB4A VCN VCN  VCNMID VSS sky130_fd_pr__nfet_01v8 W=0.5  L=20   nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ one diode of L = 40 um in two parts, GA at least 70 mV beyond the mirror's vdsat
+XMNB4B VCNMID VCN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5  L=20   nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ 0.5 um wide: the ss model returns NaN for 0.42 um by 20 um at low VDS
 XMNP4 VCN  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ park VCN at VSS
 
 * switch reference VREF, 0.1 uA

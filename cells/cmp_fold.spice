@@ -5,7 +5,7 @@
 .subckt cmp_fold VDD VSS VBP VCP VCN PD PDB FA FB GA GB X OUTS
 
 * PMOS sources, 0.75 uA
-XMPS1 FA   VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=4    L=12   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ gm/ID near 7, W*L 48 um2 for 0.85 mV sigma
+XMPS1 FA   VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=4    L=12   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ gm/ID 6.5 to 8.2, W*L 48 um2 for 0.85 mV sigma
 XMPS2 FB   VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=4    L=12   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * PMOS cascodes

@@ -14,7 +14,7 @@
 XBIAS VDD VSS IBIAS PD PDB NB VBP VBT VCP VCN VREF cmp_bias
 XCORE VDD VSS INP INN VBT NB VREF PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH FA FB GA GB cmp_core
 XFOLD VDD VSS VBP VCP VCN PD PDB FA FB GA GB X OUTS cmp_fold
-XOUT  VDD VSS VBP NB PD PDB X OUTS OUT cmp_out
+XOUT  VDD VSS NB PD PDB X OUTS OUT cmp_out
 
 * wire loads
 CWFA   FA   VSS 10f

@@ -7,6 +7,7 @@ import csv
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -179,8 +180,8 @@ def report(points, bounds, command, csv_name):
             "Least margin (mV)", "Trip above X, least (mV)", "Trip above X, greatest (mV)")
     widths = [max(len(str(row[i])) for row in [head, *rows]) for i in range(len(head))]
     rule = "  ".join("=" * width for width in widths)
-    table = [rule, "  ".join(h.ljust(w) for h, w in zip(head, widths)), rule]
-    table += ["  ".join(str(c).ljust(w) for c, w in zip(row, widths)) for row in rows]
+    table = [rule, "  ".join(h.ljust(w) for h, w in zip(head, widths)).rstrip(), rule]
+    table += ["  ".join(str(c).ljust(w) for c, w in zip(row, widths)).rstrip() for row in rows]
     table.append(rule)
 
     missed = misses(points, bounds)
@@ -207,7 +208,10 @@ def report(points, bounds, command, csv_name):
              "without mismatch by an upward bisection of 12 operating points at",
              "each common mode, and reads the summing stage's DC gain and the",
              "least VDS beyond vdsat of its PMOS sources and NMOS mirror there.",
-             "The circuit is the schematic with estimated wire loads. The record",
+             "The bisection starts from a bracket of +-16 mV, so it resolves",
+             "7.8 uV. The circuit is the schematic with estimated wire loads.",
+             "The corners ss_cold and ss_hot share one process, so the map's",
+             "supply and temperature make their rows equal. The record",
              "was made by ``make offset-map``, which runs the command below and",
              f"writes every point to ``{csv_name}``.", "",
              "::", "", f"    {command}", "",
@@ -216,7 +220,7 @@ def report(points, bounds, command, csv_name):
              "temperature and common mode.", "",
              *table, "",
              "3 Verdict", "---------", "",
-             *verdict, ""]
+             *textwrap.wrap(" ".join(verdict), 72), ""]
     return "\n".join(lines)
 
 # ---------------------------------------------------------------------------
