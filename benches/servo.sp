@@ -36,8 +36,8 @@ VRUN    run   0  0
 XBIAS  vdd 0 ibias pd pdb nb vbp vbt vcp vcn vref cmp_bias
 XCORE  vdd 0 inp inn vbt nb vref pd run t4 t3 t2 t1 t0 se fa fb ga gb dl dr_core cmp_core
 XSERVO vdd 0 nb pd pa fs dl dr_servo cmp_dacservo
-XFOLD  vdd 0 vbp vcp vcn pd pdb fa fb ga gb outs cmp_fold
-XOUT   vdd 0 vbp nb pd pdb outs out cmp_out
+XFOLD  vdd 0 vbp vcp vcn pd pdb fa fb ga gb x outs cmp_fold
+XOUT   vdd 0 nb pd pdb pa x outs out cmp_out
 XL1    out 0 0 vdd_b vdd_b load1 sky130_fd_sc_hd__inv_1
 XL2    out 0 0 vdd_b vdd_b load2 sky130_fd_sc_hd__inv_1
 
@@ -47,6 +47,7 @@ CWFB   fb   0 10f
 CWGA   ga   0 10f
 CWGB   gb   0 10f
 CWOUTS outs 0 5f
+CWX    x    0 5f
 CWVBP  vbp  0 10f
 CWVBT  vbt  0 10f
 CWVCP  vcp  0 5f

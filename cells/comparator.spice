@@ -18,7 +18,7 @@ XCORE  VDD VSS INP INN VBT NB VREF PD RUN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH F
 XSTART VDD VSS VBT PD PA FS RUN cmp_dacstart
 XSERVO VDD VSS NB PD PA FS DL DR cmp_dacservo
 XFOLD  VDD VSS VBP VCP VCN PD PDB FA FB GA GB X OUTS cmp_fold
-XOUT   VDD VSS NB PD PDB X OUTS OUT cmp_out
+XOUT   VDD VSS NB PD PDB PA X OUTS OUT cmp_out
 
 * wire loads
 CWFA   FA   VSS 10f

@@ -143,3 +143,55 @@ tap. A tap strip now runs across each ring between the two pair rows and
 between neighbouring DAC unit rows, butting the ring at both ends. The core
 is clean in Magic's full rules and in the KLayout deck (``signoff run
 signoff/core.toml``).
+
+9 Summing stage out of saturation
+---------------------------------
+
+The fold's NMOS mirror (W/L 2/15) sat at a VDS of 0.11 to 0.14 V against a
+vdsat near 0.2 V, and the PMOS sources had 0.16 to 0.2 V. The stage's gain
+was 327, and the systematic offset at code 16 moved by up to 2 mV with
+supply and temperature. The NMOS cascode gate is now a 40 um long diode of
+two series parts and the VCP diode is 0.42/20, with shorter cascodes. The
+mirror went to 1.5/20 to hold gm/ID at 10 or less (2/15 reached 10.5 at tt
+and 12.1 at ss_cold once saturated). Every fold source now has at least
+65 mV beyond vdsat, the gain is at least 2568 over the offset map, and the
+offset at code 16 is within the map's 7.8 uV resolution (``make
+offset-map``, schematic).
+
+10 First stage trip away from X
+-------------------------------
+
+The starved inverter tripped 286 mV below to 461 mV above the mirror diode
+X, moving with VDD. A plain NMOS with a 0.1 uA load, at the 1.5 um2 allowed
+on OUTS, tripped 90 to 274 mV below X, because X sits at the mirror's far
+higher current density. The first stage is now a small pair that compares
+OUTS with X, and trips within 42 mV of X over the offset map.
+
+11 Delay of 1.48 us at tt
+-------------------------
+
+Once the fold was saturated, FB and GB swung about 0.3 V at each decision
+against 0.1 V before, and wide cascodes and a 4 um2 gain-stage gate slowed
+the edge further (1.48 us at tt, delay bench). The cascodes were cut to
+8/0.5 and 4/0.5 and the pair's PMOS load to 0.42/0.5. The delay is now
+0.97 us at tt and 1.21 us at ss_hot on the schematic.
+
+12 NaN from a narrow long NMOS at ss
+------------------------------------
+
+A 0.42 um by 20 um nfet_01v8 at low VDS makes the ss model return NaN, so
+the first two-part cascode diode failed its operating point at 1.98 V and
+-40 C. Both parts are now 0.5 um wide.
+
+13 Slow decision after a power-down cycle
+-----------------------------------------
+
+With the saturated fold and the split DAC fast start together, the function
+bench's decision at -3 mV, 5 us after the second power-down cycle, was
+wrong at tt (OUT fell only 5.64 us after PD). The folding nodes FA and FB
+are parked at VDD and wake ahead of the NMOS mirror, so OUTS rose to 1.67 V
+in the first microsecond. From there only the differential current of
+3 mV (about 18 nA) slewed it back, at about 0.1 V/us. OUTS is now held at X
+by a small transmission gate while the fast start's phase A runs, so it
+leaves phase A at the trip level. The bench then decides right 5 us after
+each wake (function bench, tt, extracted core).
