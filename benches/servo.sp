@@ -31,13 +31,14 @@ VSE     se    0  0
 VPA     pa    0  0
 VFS     fs    0  {vdd}
 VRUN    run   0  0
+VHOLD   hold  0  0
 
 * blocks wired as in the top level
 XBIAS  vdd 0 ibias pd pdb nb vbp vbt vcp vcn vref cmp_bias
 XCORE  vdd 0 inp inn vbt nb vref pd run t4 t3 t2 t1 t0 se fa fb ga gb dl dr_core cmp_core
 XSERVO vdd 0 nb pd pa fs dl dr_servo cmp_dacservo
 XFOLD  vdd 0 vbp vcp vcn pd pdb fa fb ga gb x outs cmp_fold
-XOUT   vdd 0 nb pd pdb pa x outs out cmp_out
+XOUT   vdd 0 nb pd pdb hold x outs out cmp_out
 XL1    out 0 0 vdd_b vdd_b load1 sky130_fd_sc_hd__inv_1
 XL2    out 0 0 vdd_b vdd_b load2 sky130_fd_sc_hd__inv_1
 

@@ -27,6 +27,7 @@ XMNB2 VBT  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=5    L=8    nf=1 ad=1.45  as
 XMPB2 VBT  VBT  VDD  VDD  sky130_fd_pr__pfet_01v8 W=100  L=1    nf=1 ad=29    as=29    pd=200.6 ps=200.6  $ copy of the tail
 XMPP2 VBT  PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ park VBT at VDD
 
+
 * PMOS cascode gate VCP, 0.2 uA
 XMNB3 VCP  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ two units, 0.2 uA
 XMPB3 VCP  VCP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=20   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ densest diode, VCP as low as XMNB3 allows at ss_cold
@@ -38,10 +39,10 @@ XMNB4A VCN VCN  VCNMID VSS sky130_fd_pr__nfet_01v8 W=0.5  L=20   nf=1 ad=0.145 a
 XMNB4B VCNMID VCN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5  L=20   nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ 0.5 um wide: the ss model returns NaN for 0.42 um by 20 um at low VDS
 XMNP4 VCN  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ park VCN at VSS
 
-* switch reference VREF, 0.1 uA
+* switch reference VREF, 0.3 uA
 XMPS5 VRS  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ series cut
-XMPB5 VREF VREF VRS  VRS  sky130_fd_pr__pfet_01v8 W=7    L=1.5  nf=1 ad=2.03  as=2.03  pd=14.58 ps=14.58  $ pair L, 13x pair density: 50/50 at 0.9 V
-XMNB5 VREF NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=8    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ one unit, 0.1 uA
+XMPB5 VREF VREF VRS  VRS  sky130_fd_pr__pfet_01v8 W=30   L=1.5  nf=1 ad=8.7   as=8.7   pd=60.58 ps=60.58  $ pair L, density for 50/50 at 0.895 V (common_mode bench, tt)
+XMNB5 VREF NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=3    L=8    nf=1 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ three units, 0.3 uA: the line carries the switch's 4 pF of gate
 XMNP5 VREF PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ park VREF at VSS
 
 .ends cmp_bias

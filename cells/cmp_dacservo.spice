@@ -7,9 +7,7 @@
 
 .subckt cmp_dacservo VDD VSS NB PD PA FS DL DR
 
-* local phase inverses
-XPPAB PAB  PA   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XNPAB PAB  PA   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+* local FS inverse
 XPFSB FSB  FS   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNFSB FSB  FS   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
@@ -17,9 +15,12 @@ XNFSB FSB  FS   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as
 * Phase A stack
 * ---------------------------------------------------------------------------
 
-XMKG  GK   PA   NB   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ sink gate to NB in phase A
-XMKGP GK   PAB  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ and to VSS outside it
-XMKS  KM   GK   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4    L=8    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ four NB units, 0.4 uA
+* The sinks keep their gates on NB and are switched at the source. An NMOS
+* switch in the gate line passes NB's 0.65 V only in weak inversion at
+* ss_cold and 1.62 V, and one sample's phase A then ran at a fifth of its
+* current and left DL 200 mV low.
+XMKS  KM   NB   KS   VSS  sky130_fd_pr__nfet_01v8 W=4    L=8    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ four NB units, 0.4 uA
+XMKG  KS   PA   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ source switch, a few mV at 0.4 uA
 XMKD  KM   KM   VDD  VDD  sky130_fd_pr__pfet_01v8 W=4    L=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMKO  KR   KM   VDD  VDD  sky130_fd_pr__pfet_01v8 W=4    L=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 0.4 uA into the short replica
 XMKU  KR   KR   VSS  VSS  sky130_fd_pr__nfet_01v8 W=120  L=0.5  nf=1 ad=34.8  as=34.8  pd=240.58 ps=240.58  $ short unit replica, settles in 0.2 us
@@ -30,9 +31,8 @@ XMKX  DR   PA   KR   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as
 * ---------------------------------------------------------------------------
 
 * tail bias
-XMOG  GS   FS   NB   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMOGP GS   FSB  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMOS  OM   GS   VSS  VSS  sky130_fd_pr__nfet_01v8 W=5    L=2    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ about 0.9 uA, short so NB sees little gate
+XMOS  OM   NB   OS   VSS  sky130_fd_pr__nfet_01v8 W=5    L=2    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ about 0.9 uA, short so NB sees little gate
+XMOG  OS   FS   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ source switch
 XMOD  OM   OM   VDD  VDD  sky130_fd_pr__pfet_01v8 W=4    L=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMODP OM   FS   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ tail held off outside the fast start
 XMOT  OT   OM   VDD  VDD  sky130_fd_pr__pfet_01v8 W=8    L=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 1.8 uA tail, slews DL at 0.5 V/us

@@ -4,7 +4,7 @@
 * Each timer node is held at VSS in power-down and charged from VBT, so a
 * power-up with PD held low starts from the same state as a PD edge.
 
-.subckt cmp_dacstart VDD VSS VBT PD PA FS RUN
+.subckt cmp_dacstart VDD VSS VBT PD PA FS RUN HOLD
 
 * ---------------------------------------------------------------------------
 * Timers
@@ -14,6 +14,11 @@
 XMTAR TA   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ reset in power-down
 XMTAI TA   VBT  VDD  VDD  sky130_fd_pr__pfet_01v8 W=1    L=1    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ about 12 nA, tracks the tail current
 XMTAC VSS  TA   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=1    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ phase A length
+
+* output hold, until the input stage's tail has settled
+XMTCR TC   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMTCI TC   VBT  VDD  VDD  sky130_fd_pr__pfet_01v8 W=1    L=1    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMTCC VSS  TC   VSS  VSS  sky130_fd_pr__nfet_01v8 W=3    L=3    nf=1 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ hold length, past the 1.2 us that TP takes after VBT
 
 * whole fast start
 XMTBR TB   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
@@ -29,6 +34,10 @@ XPTAD TAD  TA   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as
 XNTAD TAD  TA   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XPTAE TAE  TAD  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNTAE TAE  TAD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XPTCD TCD  TC   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XNTCD TCD  TC   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XPTCE TCE  TCD  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XNTCE TCE  TCD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XPTBD TBD  TB   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNTBD TBD  TB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XPTBE TBE  TBD  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
@@ -39,6 +48,12 @@ XPPA1 PAN  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as
 XPPA2 PA   TAE  PAN  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNPA1 PA   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNPA2 PA   TAE  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* HOLD = NOR(PD, TCE)
+XPHO1 HON  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XPHO2 HOLD TCE  HON  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XNHO1 HOLD PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XNHO2 HOLD TCE  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * FS = NOR(PD, TBE)
 XPFS1 FSN  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42

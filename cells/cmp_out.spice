@@ -4,11 +4,12 @@
 * The first stage compares OUTS with the mirror diode X. A small NMOS on
 * OUTS alone trips 0.1 V to 0.27 V below X, because X sits at the mirror's
 * far higher current density.
-* While PA is high, early in each wake-up, OUTS is held at X. The folding
-* nodes wake from VDD ahead of the mirror and would otherwise leave OUTS
-* near VDD, from where a 3 mV overdrive needs over 5 us to slew it back.
+* While HOLD is high, early in each wake-up, OUTS is held at X. The folding
+* nodes wake ahead of the mirror, and the tail's late rise on TP moves them
+* in common mode, which would leave OUTS at a rail. From there a 3 mV
+* overdrive needs over 5 us to slew it back.
 
-.subckt cmp_out VDD VSS NB PD PDB PA X OUTS OUT
+.subckt cmp_out VDD VSS NB PD PDB HOLD X OUTS OUT
 
 * first stage, pair against X
 XMNT  TAIL  NB    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=8    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ one NB unit, 0.1 uA
@@ -26,10 +27,10 @@ XMPO  OUT   Y     VDD  VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  
 XMNO  OUT   Y     VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * wake-up balance switch
-XMPAB PAB   PA    VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ local PA inverse
-XMNAB PAB   PA    VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMNBS OUTS  PA    X    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ least size, least charge on OUTS at release
-XMPBS OUTS  PAB   X    VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ PMOS half, since X sits near VDD/2 at ss_cold
+XMPHB HOLDB HOLD  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ local HOLD inverse
+XMNHB HOLDB HOLD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMNBS OUTS  HOLD  X    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ least size, least charge on OUTS at release
+XMPBS OUTS  HOLDB X    VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ PMOS half, since X sits near VDD/2 at ss_cold
 
 * power-down clamps
 XMPPY Y     PDB   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42

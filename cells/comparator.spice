@@ -15,10 +15,10 @@
 
 XBIAS  VDD VSS IBIAS PD PDB NB VBP VBT VCP VCN VREF cmp_bias
 XCORE  VDD VSS INP INN VBT NB VREF PD RUN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH FA FB GA GB DL DR cmp_core
-XSTART VDD VSS VBT PD PA FS RUN cmp_dacstart
+XSTART VDD VSS VBT PD PA FS RUN HOLD cmp_dacstart
 XSERVO VDD VSS NB PD PA FS DL DR cmp_dacservo
 XFOLD  VDD VSS VBP VCP VCN PD PDB FA FB GA GB X OUTS cmp_fold
-XOUT   VDD VSS NB PD PDB PA X OUTS OUT cmp_out
+XOUT   VDD VSS NB PD PDB HOLD X OUTS OUT cmp_out
 
 * wire loads
 CWFA   FA   VSS 10f
@@ -40,5 +40,6 @@ CWDR   DR   VSS 5f
 CWPA   PA   VSS 5f
 CWFS   FS   VSS 5f
 CWRUN  RUN  VSS 5f
+CWHOLD HOLD VSS 5f
 
 .ends comparator
