@@ -183,15 +183,53 @@ A 0.42 um by 20 um nfet_01v8 at low VDS makes the ss model return NaN, so
 the first two-part cascode diode failed its operating point at 1.98 V and
 -40 C. Both parts are now 0.5 um wide.
 
-13 Slow decision after a power-down cycle
------------------------------------------
+13 Slow decisions after a power-down cycle
+------------------------------------------
 
 With the saturated fold and the split DAC fast start together, the function
 bench's decision at -3 mV, 5 us after the second power-down cycle, was
-wrong at tt (OUT fell only 5.64 us after PD). The folding nodes FA and FB
-are parked at VDD and wake ahead of the NMOS mirror, so OUTS rose to 1.67 V
-in the first microsecond. From there only the differential current of
-3 mV (about 18 nA) slewed it back, at about 0.1 V/us. OUTS is now held at X
-by a small transmission gate while the fast start's phase A runs, so it
-leaves phase A at the trip level. The bench then decides right 5 us after
-each wake (function bench, tt, extracted core).
+wrong at tt (OUT fell 5.64 us after PD). The folding nodes FA and FB are
+parked at VDD and wake ahead of the NMOS mirror, so OUTS rose to 1.67 V in
+the first microsecond. From there only the differential current of 3 mV
+(about 18 nA) slewed it back, at about 0.1 V/us. Three changes were tried,
+each with the wakeup_trimmed bench (5 mV, codes 0 and 31) on the extracted
+core.
+
+- OUTS held at X by a small transmission gate during phase A of the DAC
+  fast start. The function bench passed, but wakeup_trimmed rose to 5.16 us
+  at tt without mismatch, because phase A ends at 2.2 us while the tail
+  node TP is still rising. Its common-mode step then pulled OUTS to VSS.
+- The switch reference VREF raised from 0.1 to 0.3 uA, because it settles
+  on the current switch's 4 pF of gate and its overshoot set the tail's
+  split for over 2 us. wakeup_trimmed became 4.55 to 5.05 us over 20
+  samples at tt, 2 outside.
+- Built: a third timer in cmp_dacstart gives HOLD, which keeps OUTS at X
+  until about 3.3 us at tt, after the tail has lifted TP. wakeup_trimmed
+  is now 3.43 to 4.87 us over 20 samples at tt and at ss_cold, and the
+  wakeup row 3.59 us at ss_cold.
+
+A VBT boost in phase A was also tried and dropped. It sped the timers,
+which are charged from VBT, so the servo phase ended early and codes 0 and
+31 never settled.
+
+14 Phase A starved at ss_cold
+-----------------------------
+
+In one mismatch sample at ss_cold the DAC line ended 221 mV low (dac_wake
+bench, sample 12). The sinks of the phase-A stack and of the servo's OTA
+had their gates switched to NB through NMOS pass gates. At 1.62 V and -40 C
+such a gate passes NB's 0.65 V only in weak inversion, so the stack ran at
+about a fifth of its 0.4 uA and DL rose at 30 mV/us. The sinks now keep
+their gates on NB and are switched at their sources. Every one of 20
+samples at tt and at ss_cold is then within 2.14 mV of its final level
+5 us after PD falls.
+
+15 Delay on the extracted core
+------------------------------
+
+On the extracted core the falling delay at 10 mV became 1.78 us at tt and
+2.35 us at ss_hot, against 0.92 us at tt on the schematic (delay bench with
+and without --schematic). The drawn core puts 56 to 78 fF of wiring on each
+of FA, FB, GA and GB against the 10 fF estimated, and the saturated fold
+swings these nodes by about 0.3 V at each decision. The delay row (3 us)
+holds, and the stretch row (1.5 us) is missed at ss_hot and ff_hot.
