@@ -232,4 +232,5 @@ On the extracted core the falling delay at 10 mV became 1.78 us at tt and
 and without --schematic). The drawn core puts 56 to 78 fF of wiring on each
 of FA, FB, GA and GB against the 10 fF estimated, and the saturated fold
 swings these nodes by about 0.3 V at each decision. The delay row (3 us)
-holds, and the stretch row (1.5 us) is missed at ss_hot and ff_hot.
+holds, and the stretch row (1.5 us) is missed on the falling edge at tt
+(1.78 us), ss_hot (2.35 us) and ff_hot (2.20 us).
