@@ -19,8 +19,8 @@ XMP2  GB   INN  TP   VDD  sky130_fd_pr__pfet_01v8 W=150  L=1.5  nf=1 ad=43.5  as
 XMSW  NTD  VREF TP   VDD  sky130_fd_pr__pfet_01v8 W=300  L=1.5  nf=1 ad=87    as=87    pd=600.6 ps=600.6  $ both pair halves' density, so 50/50 falls where TP = VREF + |VGS|
 
 * NMOS tail mirror
-XMNTD NTD  NTD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=10   L=1    nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ weak inversion, 0.1 V of tail headroom
-XMNT  TN   NTD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=10   L=1    nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
+XMNTD NTD  NTD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=20   L=2    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58  $ weak inversion, 0.1 V of tail headroom
+XMNT  TN   NTD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=20   L=2    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58
 
 * NMOS pair
 XMN1  FA   INP  TN   VSS  sky130_fd_pr__nfet_01v8 W=80   L=0.8  nf=1 ad=23.2  as=23.2  pd=160.6 ps=160.6  $ W/L 100, W*L 64 um2 for 0.4 mV sigma

@@ -24,6 +24,9 @@ HEADER = """\
 * A set bit sinks 2^k units from FA and a clear bit from FB. One fixed unit
 * always sinks from FB, so code 16 gives zero. While SEARCH is high one more
 * unit sinks from FB, which raises the trip point by half a step.
+* A unit is four unit cells, two in parallel on top of two in parallel, so
+* it carries one cell's current on four cells' gate area. Each bit's lower
+* cells share one middle node (M4 to M0, MF, MS).
 * The reference units' drain DR joins the gate line DL only while RUN is
 * high. During the fast start cmp_dacservo senses DR and drives DL itself.
 
@@ -38,6 +41,18 @@ def device(name, drain, gate, source, body, kind, width, length, note=""):
     line = (f"{name:<5s} {drain:<4s} {gate:<4s} {source:<4s} {body:<4s} sky130_fd_pr__{kind}_01v8 "
             f"W={width:<4g} L={length:<4g} nf=1 ad={area:<5g} as={area:<5g} pd={perimeter:<5g} ps={perimeter:<5g}")
     return line + (f"  $ {note}" if note else "")
+
+
+def unit_cells(suffix, drain, middle, units):
+    """Upper cells XMU from the drain to the middle node, lower cells XML from there to VSS."""
+    out = []
+    for index in range(2 * units):
+        name = f"XMU{suffix}{index}"
+        out.append(f"{name:<8s}{drain:<5s}DL   {middle:<4s} VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
+    for index in range(2 * units):
+        name = f"XML{suffix}{index}"
+        out.append(f"{name:<8s}{middle:<5s}DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
+    return out
 
 
 def lines():
@@ -55,8 +70,7 @@ def lines():
 
     for bit in reversed(range(BITS)):
         out.append(f"* bit {bit}, {2 ** bit} units")
-        for index in range(2 ** bit):
-            out.append(f"XMU{bit}_{index:<2d} B{bit}   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
+        out += unit_cells(f"{bit}_", f"B{bit}", f"M{bit}", 2 ** bit)
         out.append(f"XMSA{bit} B{bit}   T{bit}B  FA   VDD  sky130_fd_pr__pfet_01v8 {SWITCH}   $ PMOS, since FA sits near VDD")
         out.append(f"XMSB{bit} B{bit}   TRIM{bit} FB   VDD  sky130_fd_pr__pfet_01v8 {SWITCH}")
         out.append(f"XMIP{bit} T{bit}B  TRIM{bit} VDD  VDD  sky130_fd_pr__pfet_01v8 {INV_P}")
@@ -64,10 +78,10 @@ def lines():
         out.append("")
 
     out.append("* fixed unit")
-    out.append(f"XMUF  FB   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
+    out += unit_cells("F", "FB", "MF", 1)
     out.append("")
     out.append("* search half step")
-    out.append(f"XMUS  BS   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
+    out += unit_cells("S", "BS", "MS", 1)
     out.append(f"XMSSB BS   SB   FB   VDD  sky130_fd_pr__pfet_01v8 {SWITCH}")
     out.append(f"XMSSD BS   SEARCH VDD VDD  sky130_fd_pr__pfet_01v8 {SWITCH}   $ dump to VDD while idle")
     out.append(f"XMISP SB   SEARCH VDD VDD  sky130_fd_pr__pfet_01v8 {INV_P}")
