@@ -19,7 +19,7 @@ XMP2  GB   INN  TP   VDD  sky130_fd_pr__pfet_01v8 W=150  L=1.5  nf=1 ad=43.5  as
 XMSW  NTD  VREF TP   VDD  sky130_fd_pr__pfet_01v8 W=300  L=1.5  nf=1 ad=87    as=87    pd=600.6 ps=600.6  $ both pair halves' density, so 50/50 falls where TP = VREF + |VGS|
 
 * NMOS tail mirror
-XMNTD NTD  NTD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=20   L=2    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58  $ weak inversion, 0.1 V of tail headroom
+XMNTD NTD  NTD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=20   L=2    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58  $ W*L 40 um2 halves its share of the trim step spread, W/L 10 keeps weak inversion at 0.1 V of headroom
 XMNT  TN   NTD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=20   L=2    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58
 
 * NMOS pair

@@ -14,7 +14,7 @@ INV_N = "W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42"
 REFERENCE_UNITS = 10
 BITS = 5
 
-FEED_W, FEED_L = 17, 3
+FEED_W, FEED_L = 16.7, 3
 
 HEADER = """\
 * ---------------------------------------------------------------------------
@@ -24,9 +24,6 @@ HEADER = """\
 * A set bit sinks 2^k units from FA and a clear bit from FB. One fixed unit
 * always sinks from FB, so code 16 gives zero. While SEARCH is high one more
 * unit sinks from FB, which raises the trip point by half a step.
-* A unit is four unit cells, two in parallel on top of two in parallel, so
-* it carries one cell's current on four cells' gate area. Each bit's lower
-* cells share one middle node (M4 to M0, MF, MS).
 * The reference units' drain DR joins the gate line DL only while RUN is
 * high. During the fast start cmp_dacservo senses DR and drives DL itself.
 
@@ -43,24 +40,12 @@ def device(name, drain, gate, source, body, kind, width, length, note=""):
     return line + (f"  $ {note}" if note else "")
 
 
-def unit_cells(suffix, drain, middle, units):
-    """Upper cells XMU from the drain to the middle node, lower cells XML from there to VSS."""
-    out = []
-    for index in range(2 * units):
-        name = f"XMU{suffix}{index}"
-        out.append(f"{name:<8s}{drain:<5s}DL   {middle:<4s} VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
-    for index in range(2 * units):
-        name = f"XML{suffix}{index}"
-        out.append(f"{name:<8s}{middle:<5s}DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
-    return out
-
-
 def lines():
     out = [HEADER]
 
     out.append("* reference, 10 units and their feed")
     out.append(device("XMPR", "DR", "VBT", "VDD", "VDD", "pfet", FEED_W, FEED_L,
-                      "W*L 51 um2 for 1.6 % current sigma, W/L set for a 0.75 mV step"))
+                      "W*L 50 um2 for 1.6 % current sigma, W/L set for a 0.75 mV step"))
     for index in range(REFERENCE_UNITS):
         note = "   $ unit cell, 16 um2 for 2 % current sigma" if index == 0 else ""
         out.append(f"XMR{index:<2d} DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}{note}")
@@ -70,7 +55,8 @@ def lines():
 
     for bit in reversed(range(BITS)):
         out.append(f"* bit {bit}, {2 ** bit} units")
-        out += unit_cells(f"{bit}_", f"B{bit}", f"M{bit}", 2 ** bit)
+        for index in range(2 ** bit):
+            out.append(f"XMU{bit}_{index:<2d} B{bit}   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
         out.append(f"XMSA{bit} B{bit}   T{bit}B  FA   VDD  sky130_fd_pr__pfet_01v8 {SWITCH}   $ PMOS, since FA sits near VDD")
         out.append(f"XMSB{bit} B{bit}   TRIM{bit} FB   VDD  sky130_fd_pr__pfet_01v8 {SWITCH}")
         out.append(f"XMIP{bit} T{bit}B  TRIM{bit} VDD  VDD  sky130_fd_pr__pfet_01v8 {INV_P}")
@@ -78,10 +64,10 @@ def lines():
         out.append("")
 
     out.append("* fixed unit")
-    out += unit_cells("F", "FB", "MF", 1)
+    out.append(f"XMUF  FB   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
     out.append("")
     out.append("* search half step")
-    out += unit_cells("S", "BS", "MS", 1)
+    out.append(f"XMUS  BS   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
     out.append(f"XMSSB BS   SB   FB   VDD  sky130_fd_pr__pfet_01v8 {SWITCH}")
     out.append(f"XMSSD BS   SEARCH VDD VDD  sky130_fd_pr__pfet_01v8 {SWITCH}   $ dump to VDD while idle")
     out.append(f"XMISP SB   SEARCH VDD VDD  sky130_fd_pr__pfet_01v8 {INV_P}")

@@ -74,7 +74,7 @@ STEER    = dict(width=0.42, length=0.5)
 INVERT_P = dict(width=0.84, length=0.15)
 INVERT_N = dict(width=0.42, length=0.15)
 SWITCH_N = dict(width=0.42, length=0.15)    # XMRS and XMRP
-FEED     = dict(width=8.5,  length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
+FEED     = dict(width=8.35, length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
 
 
 def snap(value):
@@ -403,46 +403,30 @@ def two_row_band(core, x, y, kind, ring_net, lower, upper, row_nets, gate_nets):
 # ---------------------------------------------------------------------------
 # DAC band: switch and inverter column, unit array
 # ---------------------------------------------------------------------------
-# Rows of the inner array, bottom first. A unit is two upper cells on two
-# lower cells. A digit is an upper cell of that bit and the letter in
-# "abcde" at the same place a lower cell of it. F and f are the fixed
-# unit's cells, S and s the search unit's, R a reference cell and D a
-# dummy. Every kind of cell is point-symmetric about the centre, where the
-# ten reference cells sit. A ring of dummies surrounds the array.
+# Rows of the inner array, bottom first. Each digit is a unit of that bit,
+# R a reference unit, F the fixed unit, S the search unit and D a dummy.
+# Every bit is point-symmetric about the centre, where bit 0 sits inside
+# the ten reference units. A ring of dummies surrounds the array.
 
 ARRAY = [
-    "43e4de43e4de",
-    "de43e4de43e4",
-    "4e34ed4e34ed",
-    "ed4e34ed4e34",
-    "21c2bc21c2bc",
-    "SF0RRRRRafsD",
-    "DsfaRRRRR0FS",
-    "cb2c12cb2c12",
-    "43e4de43e4de",
-    "de43e4de43e4",
-    "4e34ed4e34ed",
-    "ed4e34ed4e34",
+    "434242434",
+    "434RRR143",
+    "DFRR0RRSD",
+    "341RRR434",
+    "434242434",
 ]
 
-LOWER = "abcde"
+UNIT_DRAIN = {"R": "DR", "F": "FB", "S": "BS", "D": "VSS"}
 
-CELL = {"R": ("DR", "VSS"), "F": ("FB", "MF"), "f": ("MF", "VSS"),
-        "S": ("BS", "MS"), "s": ("MS", "VSS"), "D": ("VSS", "VSS")}
-
-NET_ORDER = ["VSS", "DL", "DR", "B4", "M4", "B3", "M3", "B2", "M2", "B1", "M1", "B0", "M0",
-             "BS", "MS", "FA", "VDD", "FB", "MF",
+NET_ORDER = ["VSS", "DL", "DR", "B4", "B3", "B2", "B1", "B0", "BS", "FA", "VDD", "FB",
              "T4B", "T3B", "T2B", "T1B", "T0B", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
              "SB", "SEARCH", "RUN", "PD"]
 
 
 def unit_for(code):
     if code.isdigit():
-        return nmos(f"B{code}", "DL", f"M{code}", UNIT)
-    if code in LOWER:
-        return nmos(f"M{LOWER.index(code)}", "DL", "VSS", UNIT)
-    drain, source = CELL[code]
-    return nmos(drain, "VSS" if code == "D" else "DL", source, UNIT)
+        return nmos(f"B{code}", "DL", "VSS", UNIT)
+    return nmos(UNIT_DRAIN[code], "VSS" if code == "D" else "DL", "VSS", UNIT)
 
 
 def steering_rows():
@@ -466,7 +450,6 @@ def dac_band(core, x, y):
     edge = "D" * (len(ARRAY[0]) + 2)
     codes = [edge] + ["D" + row + "D" for row in ARRAY] + [edge]
     switches = steering_rows()
-    switches += [([], [])] * (len(codes) - len(switches))
     rows = [([unit_for(code) for code in code_row], switches[index][0], switches[index][1])
             for index, code_row in enumerate(codes)]
     unit_gap = 0.6
@@ -543,9 +526,9 @@ def dac_band(core, x, y):
 PORTS = ["VDD", "VSS", "INP", "INN", "VBT", "NB", "VREF", "PD", "RUN", "TRIM4", "TRIM3", "TRIM2",
          "TRIM1", "TRIM0", "SEARCH", "FA", "FB", "GA", "GB", "DL", "DR"]
 
-BUS = ["NB", "PD", "RUN", "SEARCH", "SB", "MS", "BS", "MF",
-       "TRIM4", "T4B", "M4", "B4", "TRIM3", "T3B", "M3", "B3", "TRIM2", "T2B", "M2", "B2",
-       "TRIM1", "T1B", "M1", "B1", "TRIM0", "T0B", "M0", "B0",
+BUS = ["NB", "PD", "RUN", "SEARCH", "SB", "BS",
+       "TRIM4", "T4B", "B4", "TRIM3", "T3B", "B3", "TRIM2", "T2B", "B2",
+       "TRIM1", "T1B", "B1", "TRIM0", "T0B", "B0",
        "DL", "DR", "VREF", "VBT", "INP", "INN", "NTD", "TN", "FA", "VSS", "FB", "TP", "GA", "VDD", "GB"]
 
 
