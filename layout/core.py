@@ -68,13 +68,13 @@ PAIR_P   = dict(width=12.5, length=1.5)    # XMP1 and XMP2, 12 fingers each
 TAIL_P   = dict(width=12.5, length=1.0)    # XMPT, 8 fingers
 SWITCH_P = dict(width=12.5, length=1.5)    # XMSW, 24 fingers
 PAIR_N   = dict(width=10.0, length=0.8)    # XMN1 and XMN2, 8 fingers each
-MIRROR_N = dict(width=5.0,  length=1.0)    # XMNTD and XMNT, 2 fingers each
+MIRROR_N = dict(width=10.0, length=2.0)    # XMNTD and XMNT, 2 fingers each
 UNIT     = dict(width=2.0,  length=8.0)
 STEER    = dict(width=0.42, length=0.5)
 INVERT_P = dict(width=0.84, length=0.15)
 INVERT_N = dict(width=0.42, length=0.15)
 SWITCH_N = dict(width=0.42, length=0.15)    # XMRS and XMRP
-FEED     = dict(width=8.5,  length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
+FEED     = dict(width=8.35, length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
 
 
 def snap(value):
