@@ -18,7 +18,7 @@ XMTAC VSS  TA   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=1    nf=1 ad=0.29  as
 * output hold, until the input stage's tail has settled
 XMTCR TC   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMTCI TC   VBT  VDD  VDD  sky130_fd_pr__pfet_01v8 W=1    L=1    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMTCC VSS  TC   VSS  VSS  sky130_fd_pr__nfet_01v8 W=3    L=3    nf=1 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ hold length, past the 1.2 us that TP takes after VBT
+XMTCC VSS  TC   VSS  VSS  sky130_fd_pr__nfet_01v8 W=3    L=4    nf=1 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ hold length, past the tail mirror's settling after VBT
 
 * whole fast start
 XMTBR TB   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42

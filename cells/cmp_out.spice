@@ -29,8 +29,8 @@ XMNO  OUT   Y     VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15 nf=1 ad=0.145 
 * wake-up balance switch
 XMPHB HOLDB HOLD  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ local HOLD inverse
 XMNHB HOLDB HOLD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMNBS OUTS  HOLD  X    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ least size, least charge on OUTS at release
-XMPBS OUTS  HOLDB X    VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ PMOS half, since X sits near VDD/2 at ss_cold
+XMNBS OUTS  HOLD  X    VSS  sky130_fd_pr__nfet_01v8 W=1.5  L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ holds OUTS within 30 mV of X against the tail's hand-over at ss_cold
+XMPBS OUTS  HOLDB X    VDD  sky130_fd_pr__pfet_01v8 W=1.5  L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ PMOS half, since X sits near VDD/2 at ss_cold
 
 * power-down clamps
 XMPPY Y     PDB   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42

@@ -14,7 +14,7 @@ INV_N = "W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42"
 REFERENCE_UNITS = 10
 BITS = 5
 
-FEED_W, FEED_L = 16.7, 3
+FEED_W, FEED_L = 17.8, 3
 
 HEADER = """\
 * ---------------------------------------------------------------------------
@@ -45,7 +45,7 @@ def lines():
 
     out.append("* reference, 10 units and their feed")
     out.append(device("XMPR", "DR", "VBT", "VDD", "VDD", "pfet", FEED_W, FEED_L,
-                      "W*L 50 um2 for 1.6 % current sigma, W/L set for a 0.75 mV step"))
+                      "W*L 53 um2 for 1.6 % current sigma, W/L set for a 0.75 mV step"))
     for index in range(REFERENCE_UNITS):
         note = "   $ unit cell, 16 um2 for 2 % current sigma" if index == 0 else ""
         out.append(f"XMR{index:<2d} DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}{note}")

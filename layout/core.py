@@ -74,7 +74,7 @@ STEER    = dict(width=0.42, length=0.5)
 INVERT_P = dict(width=0.84, length=0.15)
 INVERT_N = dict(width=0.42, length=0.15)
 SWITCH_N = dict(width=0.42, length=0.15)    # XMRS and XMRP
-FEED     = dict(width=8.35, length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
+FEED     = dict(width=8.9,  length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
 
 
 def snap(value):
