@@ -234,3 +234,44 @@ of FA, FB, GA and GB against the 10 fF estimated, and the saturated fold
 swings these nodes by about 0.3 V at each decision. The delay row (3 us)
 holds, and the stretch row (1.5 us) is missed on the falling edge at tt
 (1.78 us), ss_hot (2.35 us) and ff_hot (2.20 us).
+
+16 Trim step spread from the unit cells
+---------------------------------------
+
+The step across codes 15 to 17 spread by 6.6 % sigma over 20 samples at tt
+on the schematic, with 0.616 mV in one sample. Runs that switched off one
+group's mismatch at a time (the kit model's mult set to 1e9 on that group,
+same 20 draws, ``signoff sim signoff/core.toml dac_step --corner tt
+--schematic``) gave 2.08 % without the unit cells' mismatch, 5.97 %
+without the NMOS tail mirror's, and no change beyond the noise of 20
+samples for the feed, the PMOS tail, the pairs and the switch. A step
+taken across the MSB transition adds up the errors of 30 units of about
+2.3 % each. The tail mirror went from W/L 10/1 to 20/2. The feed was later
+set to W = 17.8 um to centre the step once the fold was saturated, because
+the step at tt without mismatch fell from 0.752 to 0.705 mV with the new
+fold. On the extracted core the spread is now 6.9 % (20 samples at each of
+tt, ss_cold and ff_hot). trim_step holds at tt (0.656 to 0.839 mV), and 3
+of the 40 samples at ss_cold and ff_hot fall outside 0.65 to 0.85 mV.
+
+17 Larger DAC units slow the DAC line
+-------------------------------------
+
+Three attempts to cut the unit cells' share were recorded, each on the
+extracted core with the servo, dac_wake and dac_step benches.
+
+- Units of W/L 4/16 (four times the area): 3.79 % step sigma on the
+  schematic at tt, but the servo's phase margin at ss_cold fell to -23
+  degrees (1.5 times the area gave 31 degrees, 2.25 times 13 degrees).
+  Larger reference cells alone gave -32 degrees and larger bit units alone
+  37 degrees, so the reference cells' own speed limits the loop.
+- Each unit of four unit cells, two in parallel on two in parallel: 3.55 %
+  on the schematic and 4.74 % extracted, 47 degrees of margin at ss_cold,
+  but each bit's middle node rose to 0.15 V while DL ramped and took about
+  1.5 us to settle. That pulled DL about 10 mV off after the hand-over, and
+  dac_line_settled at ss_cold was 4.6 to 28.5 mV against 4 mV.
+- The same with four times the OTA's current: 55 degrees, and
+  dac_line_settled still 2.5 to 9.8 mV.
+
+The units were returned to single cells. Reaching 4 % needs a DAC line
+that can drive about four times the unit gate area, which is a change to
+cmp_dacservo and cmp_dacstart.
