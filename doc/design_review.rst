@@ -134,7 +134,11 @@ signoff/pending.
        trim.
      - serious
      - Decisions at 3 mV either side of zero after the live trim.
-     - function_typical with decision_one_trial_late planted fails.
+     - function_typical with pmos_pair_swapped planted fails. With the
+       saturated fold the trip point at 0.9 V sits within 10 uV of zero
+       without mismatch, so a search one trial late ends within one step of
+       code 16 and passes the +-3 mV decisions. decision_one_trial_late is
+       therefore aimed at offset_trimmed, whose 20 samples it fails.
      - covered
    * - DR-15
      - Pair length and the quiescent current's reference branch.
@@ -149,8 +153,11 @@ signoff/pending.
      - serious
      - Unit current set from simulated gm_total, reference built of the unit
        cell, units 2 um by 8 um.
-     - DAC block bench of step and DNL at tt, ss and ff.
-     - open
+     - dac_step bench of the drawn core (step and MSB DNL), trim_step at
+       tt and the project row trim_step_corners at ss_cold and ff_hot, 20
+       samples each on the extracted core.
+     - covered at tt; 3 of 40 samples at ss and ff outside, listed in
+       signoff/pending
    * - DR-17
      - The noise target named no band.
      - minor
@@ -199,3 +206,104 @@ signoff/pending.
        the code hold while start stays high.
      - Icarus bench with a pulse, a held and an alternating start.
      - covered
+
+4 Findings on the first cut
+---------------------------
+
+The first cut was reviewed after it met every row that it could run on the
+schematic, and a second reviewer ran variants of it at the four corners.
+Status "covered" means that the named row runs in CI and is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-19
+     - The fold's NMOS mirror and PMOS sources sit below vdsat, so the
+       stage's gain is 327 and the systematic offset moves by up to 2 mV
+       with supply and temperature.
+     - serious
+     - Mirror at 1.5/20 (gm/ID at most 10), its VDS bought through a 40 um
+       long NMOS cascode diode, shorter cascodes, first stage comparing
+       OUTS with X.
+     - offset_map rows sys_offset_mv, fold_gain and mirror_margin_mv at
+       every corner, 1.62 and 1.98 V, -40 and 85 C (offset within 7.8 uV,
+       gain at least 2639, margin at least 64.9 mV); ``make offset-map``.
+     - covered
+   * - DR-20
+     - Margins rest on 20 samples.
+     - serious
+     - A long mismatch record outside CI.
+     - ``make long-record``: offset over 200 samples and trim over 100 at
+       tt, ss_cold and ff_hot, written to the long mismatch record.
+     - run; see the record
+   * - DR-21
+     - A start that changes near a clock edge can start some flops and not
+       others.
+     - minor
+     - start passes two synchroniser flops before the edge detector.
+     - Icarus bench with start moved from 99.999 us before to 99.999 us
+       after a clock edge, and a mutant without the synchroniser
+       (tests/test_trim_sar.py).
+     - covered
+   * - DR-22
+     - A mirror in moderate inversion raises the untrimmed offset.
+     - serious
+     - Mirror kept at gm/ID of 10 or less, VDS from the cascode bias.
+     - mirror_margin_mv row; offset_untrimmed row and the long record.
+     - covered
+   * - DR-23
+     - A first stage at the mirror's density slows the falling edge.
+     - serious
+     - A 2/0.5 pair with 1 um2 on OUTS, trip within 42 mV of X.
+     - delay row (met); delay_stretch is missed on the extracted core at tt,
+       ss_hot and ff_hot (falling edge up to 2.35 us), see the design
+       failure notes.
+     - covered for delay; stretch row missed
+   * - DR-24
+     - The fast start settles DL to a replica's level, off the reference's
+       own by 5 mV sigma, and the servo's stability was never shown.
+     - serious
+     - cmp_dacstart and cmp_dacservo split out; the servo drives DL from
+       the reference units' own drain DR with the diode switch open.
+     - servo_stability row (58.1 to 71.7 degrees); project row
+       dac_line_settled, 20 samples at tt and ss_cold (at most 2.14 mV);
+       wakeup_trimmed with 20 samples.
+     - covered
+   * - DR-25
+     - The planned offset map costs 36 CPU-minutes a run and has no row.
+     - serious
+     - Upward bisection of 12 operating points, rows spread by signoff's
+       supply and temperature.
+     - offset_map rows in CI; full map by ``make offset-map``.
+     - covered
+   * - DR-26
+     - The trim step spreads by 11 % sigma over samples at tt.
+     - serious
+     - Feed at W*L 53 um2, tail mirror at W/L 20/2.
+     - trim_step (met at tt) and trim_step_corners (ss_cold, ff_hot) on
+       the extracted core; spread 6.9 % against the 4 % target.
+     - open: 3 of 40 samples outside at ss and ff, listed in
+       signoff/pending after three recorded attempts
+   * - DR-27
+     - A power-up with PD held low never runs the fast start.
+     - minor
+     - Timers held at VSS by PD and charged from VBT, so a power-up starts
+       them too. A supply ramp slower than the timers still leaves DL off,
+       so PD must be high while VDD ramps.
+     - powerup bench (2 us ramp: 0.06 mV at tt, 2.2 mV at ss_cold); the
+       crossings record.
+     - covered for a 2 us ramp; PD high required for slower ramps
+   * - DR-28
+     - The step's drift with temperature at ss is -18.5 % at -40 C.
+     - minor
+     - The model takes the drift from block simulations.
+     - model bench
+     - open
+
