@@ -12,29 +12,40 @@ offset-binary current DAC, at 0.9 V common mode, 1.8 V and 27 C.
 One tail current feeds a PMOS input pair. A current switch, whose gate sits
 one PMOS diode below VDD, hands that current to an NMOS pair as the common
 mode rises, so the two pairs share one tail and the 50/50 point lies at the
-trim common mode. Both pairs fold into a folded-cascode summing stage, whose
-single-ended output drives a starved inverter and an output inverter. The
-trim DAC sinks binary-weighted unit currents from either summing node. Its
-gate line has a fast start, a replica stack and then a follower servo, so
-the trimmed offset returns within the wake-up time after power-down.
+trim common mode. Both pairs fold into a folded-cascode summing stage with
+its current sources held in saturation, whose single-ended output OUTS is
+compared with the mirror diode X by a small pair, then driven rail to rail.
+The trim DAC sinks binary-weighted unit currents from either summing node.
+After power-down its gate line DL is brought back by a fast start: a
+replica stack lands it in phase A, then a follower servo drives the
+reference units' own gate until their drain DR sinks the feed, and the
+reference's diode switch closes. OUTS is held at X until the tail has
+settled, so a small input is not decided from a rail.
 
 ```
             IBIAS  PD
               |    |
           +---v----v---+   NB VBP VBT VCP VCN VREF PDB
-          |  cmp_bias  |------------------------------+
-          +------------+                              |
- INP --+  +---------------------------+  FA FB   +----v-----+ OUTS +---------+
- INN --+->| cmp_core                  |--------->| cmp_fold |----->| cmp_out |--> OUT
-          |  cmp_input  (pairs, tail) |  GA GB   +----------+      +---------+
-TRIM4..0->|  cmp_trimdac (DAC)        |                          (2 x inv_1 load)
-SEARCH -->+---------------------------+
+          |  cmp_bias  |------------------------------------+
+          +------------+                                    |
+ INP --+  +---------------------------+  FA FB   +----------v+  OUTS X  +---------+
+ INN --+->| cmp_core (drawn)          |--------->| cmp_fold  |--------->| cmp_out |--> OUT
+          |  cmp_input  (pairs, tail) |  GA GB   +-----------+          +----^----+
+TRIM4..0->|  cmp_trimdac (DAC)        |                                      | HOLD
+SEARCH -->+------^--------------^-----+    +--------------+  PA FS    +------+-------+
+                 | DL DR        | RUN      | cmp_dacservo |<----------| cmp_dacstart |
+                 +--------------+----------+--------------+           +--------------+
 ```
 
 The cells are hand-written SPICE in `cells/`, one block a file, with the
 reason for each size beside the device. `cells/cmp_trimdac.spice` is typed
-out by `cells/cmp_trimdac.py`. The trim state machine is
-`rtl/trim_sar.sv`, run in ngspice through d_cosim with Verilator.
+out by `cells/cmp_trimdac.py`. The core (both pairs, the tail and switch,
+the DAC units, the reference and its switches) is drawn by
+`layout/core.py` with gdstk into `build/gds/cmp_core.gds`. It is common
+centroid, with each bit's units symmetric about the array's centre and the
+reference units at the centre. A picture of it is `doc/core_layout.png`,
+made by `make plot`. The trim state machine is `rtl/trim_sar.sv`, run in
+ngspice through d_cosim with Verilator.
 
 ## 2 Ports
 
@@ -50,6 +61,13 @@ below, in this order.
 | TRIM4 .. TRIM0 | input | offset-binary trim code, 16 gives zero correction |
 | SEARCH | input | high during the trim search, adds half a step |
 | OUT | output | high when INP is above INN |
+
+The trim start passes a two-flop synchroniser, so it may come from a
+tester's own clock, and the search begins at the third clock edge that sees
+it high. PD must be held high while VDD ramps up. The DAC line's fast start
+runs at a power-up with PD low only when the supply ramp ends within the
+timers' length (tested with a 2 us ramp), and after a 10 us ramp DL was
+17.5 mV off at tt.
 
 ## 3 Results
 
@@ -94,9 +112,14 @@ the drawn core, the OpenROAD flow of the state machine and the datasheet.
 
 The project needs `signoff` (version 1.6c), the sign-off command installed
 on the machine image. It runs every bench at the locked corners and mismatch
-samples and holds each figure to `signoff/comparator.limits.toml`, a copy of
-the locked limits. Only a run whose last line reads SIGNOFF PASS is signed
-off. While rows stand in `signoff/pending`, the run ends in SIGNOFF OPEN.
+samples and holds each figure to the locked limits, of which the project
+keeps unchanged copies. `signoff/comparator.toml` (kind models) judges the
+whole comparator, with the core simulated from its extracted layout and the
+other blocks on schematic. `signoff/core.toml` (kind analog) judges the
+drawn core alone: Magic and KLayout DRC, Magic extraction with netgen LVS,
+and the trim step on the extracted netlist. Only a run whose last line
+reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending`,
+the run ends in SIGNOFF OPEN.
 
 ## 5 Set-up and use
 
@@ -108,10 +131,20 @@ the machine image.
 | `make` | builds the d_cosim library and the gm/ID tables, and runs every bench at tt without mismatch, printing its figures and rows; it judges nothing |
 | `make test` | runs pytest, the Icarus benches of the state machine and `signoff run` on each configuration |
 
-`.ci/run` installs the system and Python packages that these use and calls
-`make test`. `make sizing` prints every device with its gm/ID, |VGS|,
+`.ci/run` installs the system and Python packages that these use (gdstk
+among them, for the layout) and calls `make test`. `make gds` draws the
+core and `make plot` renews its picture. `make sizing` prints every device with its gm/ID, |VGS|,
 vdsat and mismatch at tt and ss_cold, read from the tables. The
 sizing code uses numpy. scipy is installed too, because the gm/ID table
 tests find the expected density of a synthetic table with its root finder.
+
+Three longer runs are kept out of CI and write records into `doc/`, met or
+not, each with the commands that made it.
+
+| Command | Record |
+|---|---|
+| `make offset-map` | `doc/offset_map.rst`: offset at code 16, the summing stage's gain and its sources' margin over 0.1 V to VDD - 0.1 V, 1.62 to 1.98 V and -40 to 85 C at the four corners |
+| `make long-record` | `doc/long_record.rst`: offset before trim over 200 samples and after trim over 100, at tt, ss_cold and ff_hot |
+| `make crossings` | `doc/crossings_record.rst`: the shortest bench of each block at the crossings of the ranges (slow and cold at 1.98 V, fast and cold, fast and hot at 1.62 V, sf and fs, the passives' opposite corners), a 0.2 us PD pulse, and the trim step at sf and fs |
 
 A whole run of `.ci/run` on a fresh clone took 548 s on 8 cores, with 498 s of it in the specification check (the final 8-core CI run of this version, which prints its own time). The same run on two cores, `SIGNOFF_FLAGS="-j 2" taskset -c 0,1 bash .ci/run` on a fresh clone of this version, took 1709 s, with 1653 s of it in the specification check.
