@@ -43,18 +43,19 @@ dc VID -15m 15m 1m
 let half = v(vdd)[0] / 2
 set half = "$&half"
 meas dc coarse_up when v(out)=$half rise=1
-let lo = coarse_up - 0.5m
-let hi = coarse_up + 0.5m + 1u
+let lo = coarse_up - 0.6m
+let hi = coarse_up + 0.6m + 1u
 set up_lo = "$&lo"
 set up_hi = "$&hi"
 dc VID 15m -15m -1m
 meas dc coarse_down when v(out)=$half fall=1
-let lo = coarse_down - 0.5m - 1u
-let hi = coarse_down + 0.5m + 1u
+let lo = coarse_down - 0.6m - 1u
+let hi = coarse_down + 0.6m + 1u
 set down_lo = "$&lo"
 set down_hi = "$&hi"
 
-* fine, 20 uV over +-0.5 mV around each crossing
+* fine, 20 uV over +-0.6 mV around each crossing, since meas places a
+* coarse crossing at the middle of its interval
 dc VID $up_lo $up_hi 20u
 wrdata offset_up.dat v(out)
 dc VID $down_hi $down_lo -20u

@@ -13,7 +13,7 @@ SEARCH_SUPPLY = 1.8
 SEARCH_TEMP = 27
 READ_AT = 3.85e-3
 FINE_STEP = 20e-6
-FINE_SPAN = 1e-3
+FINE_SPAN = 1.2e-3
 
 DECK = """\
 * trim.sp  Live trim search and held-code offset sweeps
@@ -109,20 +109,24 @@ alterparam b0 = $b0
 .end
 """
 
+# meas places a coarse crossing at the middle of its 1 mV interval, while
+# the output's step can lie at either end. Each fine window therefore
+# reaches 0.1 mV past the interval on both sides (seen: -0.5 mV from the
+# coarse sweep, -1.0 mV from the fine one, at ss_cold and 0.1 V).
 SWEEP = """
 * common mode {label}
 alterparam vcm = {vcm}
 reset
 dc VID -15m 15m 1m
 meas dc up_{label} when v(out)={half} rise=1
-let lo = up_{label} - 0.5m
-let hi = up_{label} + 0.5m + 1u
+let lo = up_{label} - 0.6m
+let hi = up_{label} + 0.6m + 1u
 set up_lo = "$&lo"
 set up_hi = "$&hi"
 dc VID 15m -15m -1m
 meas dc down_{label} when v(out)={half} fall=1
-let lo = down_{label} - 0.5m - 1u
-let hi = down_{label} + 0.5m + 1u
+let lo = down_{label} - 0.6m - 1u
+let hi = down_{label} + 0.6m + 1u
 set down_lo = "$&lo"
 set down_hi = "$&hi"
 dc VID $up_lo $up_hi 20u
