@@ -242,7 +242,8 @@ Status "covered" means that the named row runs in CI and is met.
      - A long mismatch record outside CI.
      - ``make long-record``: offset over 200 samples and trim over 100 at
        tt, ss_cold and ff_hot, written to the long mismatch record.
-     - run; see the record
+     - open: the target is written, and its first run was stopped before
+       it ended, so no record stands
    * - DR-21
      - A start that changes near a clock edge can start some flops and not
        others.

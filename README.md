@@ -71,42 +71,30 @@ timers' length (tested with a 2 us ramp), and after a 10 us ramp DL was
 
 ## 3 Results
 
-The figures below come from the specification check of
-`signoff run signoff/comparator.toml` in the 8-core CI run of this circuit
-(its table is `build/signoff/comparator/spec/table.md`), on the schematic
-with estimated wire loads (no block is drawn yet, so no
-figure is extracted). Rows that the specification marks E are therefore met
-on the schematic only.
+The figures below come from the specification check of the final 8-core CI
+run of this version (`signoff run signoff/comparator.toml` and `signoff run
+signoff/core.toml` in `.ci/run` on a fresh clone; their tables are
+`build/signoff/NAME/spec/table.md`). In the comparator's rows the core is
+simulated from its extracted layout and every other block from its
+schematic with estimated wire loads, which signoff reports as "met on the
+schematic". The trim step rows run on the extracted core alone.
 
-| Row | Limit | Result | Corners and samples |
-|---|---|---|---|
-| quiescent_current | 6 uA | 4.96 uA | tt, both output states |
-| delay | 3 us | 0.80 us | every corner, both edges |
-| offset_untrimmed | 10 mV either sign | -4.85 to +8.64 mV | 20 samples at tt, ss_cold, ff_hot, 27 C |
-| offset_trimmed | 1.5 mV | 0.45 mV | 20 samples at tt |
-| offset_trimmed_corners | 5 mV | 3.47 mV | 20 samples at every corner, 3 common modes |
-| wakeup | 5 us | 3.37 us | ss_cold |
-| function_typical | 0 errors | 0 | tt |
-| function_corners | 0 errors | 0 | every corner |
-| delay_stretch | 1.5 us | 0.80 us | every corner |
-| logic_reset | 0 unknown outputs | 0 | Icarus |
-| wakeup_trimmed (project row) | 5 us | 4.25 us | tt and ss_cold (3.77 us), codes 0 and 31 at 5 mV |
-
-The common_mode bench has no row. Its figures (from
-`signoff sim signoff/comparator.toml common_mode --corner C`) are given in
-the table below. At least 90 % of the tail reaches one pair or the other at
-every corner. The gm spread exceeds the plan's 15 % at tt and ss_cold.
-
-| Corner | Minimum tail share | 50/50 point | NMOS share at 0.9 V | gm spread |
+| Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
-| tt | 0.995 | 0.894 V | 0.53 | 19.7 % |
-| ss_cold | 0.911 | 0.574 V | 1.00 | 24.4 % |
-| ss_hot | 0.999 | 0.824 V | 0.84 | 10.1 % |
-| ff_hot | 1.001 | 1.190 V | 0.00 | 14.0 % |
+RESULTS_TABLE
+
+The common_mode bench has no row, and probes devices by their schematic
+names, so it runs on the schematic core
+(`signoff sim signoff/comparator.toml common_mode --corner tt --schematic`).
+At tt its 50/50 point is 0.895 V, the NMOS share at 0.9 V 0.53, at least
+99 % of the tail reaches a pair, and gm_total spreads by 20.4 % across the
+input range, against the plan's 15 %.
 
 Rows and parts not met or not built are listed, with their reasons, in
-`signoff/pending`, which CI prints. They include the error-and-noise model,
-the drawn core, the OpenROAD flow of the state machine and the datasheet.
+`signoff/pending`, which CI prints. They are the error-and-noise model with
+its rows, the self-checking logic bench around the model, the OpenROAD flow
+of the state machine, the trim step's samples at ss_cold and ff_hot, the
+datasheet, the trim procedure and the records that were not run.
 
 ## 4 Sign-off
 
