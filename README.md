@@ -81,7 +81,24 @@ schematic". The trim step rows run on the extracted core alone.
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
-RESULTS_TABLE
+| quiescent_current | 6 uA | 5.34 uA | tt, both output states | extracted core |
+| delay | 3 us | 2.37 us (falling edge, ss_hot) | every corner, both edges | extracted core |
+| offset_untrimmed | 10 mV either sign | -3.61 to +3.47 mV | 20 samples at tt, ss_cold, ff_hot, 27 C | extracted core |
+| offset_trimmed | 1.5 mV | 0.35 mV | 20 samples at tt | extracted core |
+| offset_trimmed_corners | 5 mV | 1.85 mV | 20 samples at every corner, 3 common modes | extracted core |
+| wakeup | 5 us | 3.71 us | ss_cold | extracted core |
+| function_typical, function_corners | 0 errors | 0 | tt, every corner | extracted core |
+| servo_stability | at least 45 degrees | 57.4 degrees | every corner | extracted core |
+| logic_reset | 0 unknown outputs | 0 | Icarus | RTL |
+| delay_stretch (stretch) | 1.5 us | missed, 2.37 us | every corner; missed on the falling edge at tt, ss_hot and ff_hot | extracted core |
+| core_area (reported) | none | 23024 um2 | bounding box | layout |
+| trim_step | 0.65 to 0.85 mV | 0.656 to 0.839 mV | 20 samples at tt | extracted core alone |
+| trim_step_corners (project row) | 0.65 to 0.85 mV | missed, 0.642 to 0.858 mV, 3 of 40 outside | 20 samples at ss_cold and ff_hot | extracted core alone |
+| wakeup_trimmed (project row) | 5 us | 4.33 us | 20 samples at tt and ss_cold, codes 0 and 31 at 5 mV | extracted core |
+| dac_line_settled (project row) | 4 mV | 2.16 mV | 20 samples at tt and ss_cold | extracted core |
+| sys_offset_mv (project row) | 0.5 mV either sign | within 0.004 mV (the bisection's resolution) | every corner at 1.62 and 1.98 V, -40 and 85 C, five common modes | extracted core |
+| fold_gain (project row) | at least 1000 | 2646 | as sys_offset_mv | extracted core |
+| mirror_margin_mv (project row) | at least 50 mV | 65.0 mV | as sys_offset_mv | extracted core |
 
 The common_mode bench has no row, and probes devices by their schematic
 names, so it runs on the schematic core
