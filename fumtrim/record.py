@@ -17,7 +17,7 @@ from pathlib import Path
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 FIGURE_LINE = re.compile(r"^\w+ [^:]+: \w+=")
-ERROR_WORD = re.compile(r"error|fail|void", re.I)
+ERROR_WORD = re.compile(r"\b(error|fail(ed|s|ure)?|void(ed|s)?)\b", re.I)
 
 
 def read_limits(paths):

@@ -108,6 +108,7 @@ def test_log_keeps_figures_and_lists_misses(tmp_path):
     assert "- ``row delay_stretch, missed on the schematic" in text
     assert "- ``common_mode ff_hot vdd=1.62: ngspice: Error" in text
     assert "- ``row quiescent_current" not in text
+    assert "- ``dac_wake" not in text
     assert "Not a sign-off" not in text
 
 
