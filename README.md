@@ -148,8 +148,8 @@ not, each with the commands that made it.
 
 | Command | Record |
 |---|---|
-| `make offset-map` | `doc/offset_map.rst`: offset at code 16, the summing stage's gain and its sources' margin over 0.1 V to VDD - 0.1 V, 1.62 to 1.98 V and -40 to 85 C at the four corners |
-| `make long-record` | `doc/long_record.rst`: offset before trim over 200 samples and after trim over 100, at tt, ss_cold and ff_hot |
+| `make offset-map` | `doc/offset_map.rst`: offset at code 16, the summing stage's gain and its sources' margin over 0.1 V to VDD - 0.1 V, 1.62 to 1.98 V and -40 to 85 C at the four corners. The committed record was made on the schematic core before the DAC line and the drawn core were merged, and a rerun on this version was stopped unfinished; the CI rows give this version's figures at 1.62 and 1.98 V, -40 and 85 C |
+| `make long-record` | `doc/long_record.rst`: offset before trim over 200 samples and after trim over 100, at tt, ss_cold and ff_hot. Not committed yet: its first run was stopped unfinished |
 | `make crossings` | `doc/crossings_record.rst`: the shortest bench of each block at the crossings of the ranges (slow and cold at 1.98 V, fast and cold, fast and hot at 1.62 V, sf and fs, the passives' opposite corners), a 0.2 us PD pulse, and the trim step at sf and fs |
 
 A whole run of `.ci/run` on a fresh clone took 548 s on 8 cores, with 498 s of it in the specification check (the final 8-core CI run of this version, which prints its own time). The same run on two cores, `SIGNOFF_FLAGS="-j 2" taskset -c 0,1 bash .ci/run` on a fresh clone of this version, took 1709 s, with 1653 s of it in the specification check.
