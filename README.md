@@ -152,4 +152,4 @@ not, each with the commands that made it.
 | `make long-record` | `doc/long_record.rst`: offset before trim over 200 samples and after trim over 100, at tt, ss_cold and ff_hot. Not committed yet: its first run was stopped unfinished |
 | `make crossings` | `doc/crossings_record.rst`: the shortest bench of each block at the crossings of the ranges (slow and cold at 1.98 V, fast and cold, fast and hot at 1.62 V, sf and fs, the passives' opposite corners), a 0.2 us PD pulse, and the trim step at sf and fs |
 
-A whole run of `.ci/run` on a fresh clone took 548 s on 8 cores, with 498 s of it in the specification check (the final 8-core CI run of this version, which prints its own time). The same run on two cores, `SIGNOFF_FLAGS="-j 2" taskset -c 0,1 bash .ci/run` on a fresh clone of this version, took 1709 s, with 1653 s of it in the specification check.
+A whole run of `.ci/run` on a fresh clone of this version took 1450 s on 8 cores, while the crossings record ran beside it at the lowest priority (the final CI run of this version, which prints its own time). A two-core run, `SIGNOFF_FLAGS="-j 2" taskset -c 0,1 bash .ci/run`, took 1709 s on the previous version and was not repeated on this one.
