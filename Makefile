@@ -119,7 +119,7 @@ RECORDS     := build/records
 OFFSET_RECORD := $(SIGNOFF) sim signoff/comparator.toml offset --corner tt,ss_cold,ff_hot --samples 200
 TRIM_RECORD   := $(SIGNOFF) sim signoff/comparator.toml trim --corner tt,ss_cold,ff_hot --samples 100
 
-long-record: cosim
+long-record: cosim gds
 	-$(OFFSET_RECORD) -j $(RECORD_JOBS) --out $(RECORDS)/offset
 	-$(TRIM_RECORD) -j $(RECORD_JOBS) --out $(RECORDS)/trim
 	$(PYTHON) -m fumtrim.record --limits signoff/comparator.limits.toml \
