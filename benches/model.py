@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model.py  Model parameters and trimmed offset against transistors
+# ---------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from fumtrim import model
+
+SEARCH_SUPPLY = 1.8
+SEARCH_TEMP = 27
+READ_AT = 3.85e-3
+DRIFT_TEMPS = (-40, 85)
+LSB_GUESS = 0.75e-3
+
+DECK = """\
+* model.sp  Live trim search, then the model's block simulations
+.include {header}
+.include {netlist}
+.include {root}/cells/comparator.spice
+.param supply={search_supply}
+
+* supplies
+VDD     vdd   0  {{supply}}
+VBENCH  vdd_b 0  {{supply}}
+
+* reference mirror
+IREF    pref  0  1u
+XMB1    pref  pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2    ibias pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* inputs through 1 kOhm
+VCM     inn_s 0      0.9
+VID     inp_s inn_s  0
+RIP     inp_s inp    1k
+RIN     inn_s inn    1k
+VPD     pd    0      0
+
+* 5 kHz clock, reset across the first edge, start at 260 us
+VCLK    clk   0  pulse(0 {{supply}} 100u 10n 10n 100u 200u)
+VRST    rst_n 0  pwl(0 0 250u 0 250.01u {{supply}})
+VSTART  start 0  pwl(0 0 260u 0 260.01u {{supply}})
+
+* trim state machine, bit order in rtl/trim_sar_cosim.sv
+Alogic_in  [clk rst_n start out] [clk_d rst_n_d start_d cmp_d] logic_in
+Asar       [clk_d rst_n_d start_d cmp_d]
++          [search_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d] trim_sar
+Alogic_out [search_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++          [search_a done trim4_a trim3_a trim2_a trim1_a trim0_a] logic_out
+.model logic_in  adc_bridge in_low={{0.3*supply}} in_high={{0.7*supply}}
+.model trim_sar  d_cosim simulation="{root}/build/cosim/trim_sar_cosim.so"
+.model logic_out dac_bridge out_low=0 out_high={{supply}} out_undef={{supply/2}}
++ t_rise=10n t_fall=10n
+
+* The cosim outputs fall to 0 at every later analysis, so these sources
+* hold each code of the block simulations once the search is over.
+VT4     trim4  trim4_a   0
+VT3     trim3  trim3_a   0
+VT2     trim2  trim2_a   0
+VT1     trim1  trim1_a   0
+VT0     trim0  trim0_a   0
+VSE     search search_a  0
+
+XDUT vdd 0 inp inn ibias pd trim4 trim3 trim2 trim1 trim0 search out comparator
+XL1  out 0 0 vdd_b vdd_b load1 sky130_fd_sc_hd__inv_1
+XL2  out 0 0 vdd_b vdd_b load2 sky130_fd_sc_hd__inv_1
+
+.control
+option numdgt=9
+
+* live search at the trim condition
+option temp={search_temp}
+tran 1u {stop}
+let half = {search_supply} / 2
+meas tran done_v find v(done) at={read_at}
+meas tran p4 find v(trim4) at={read_at}
+meas tran p3 find v(trim3) at={read_at}
+meas tran p2 find v(trim2) at={read_at}
+meas tran p1 find v(trim1) at={read_at}
+meas tran p0 find v(trim0) at={read_at}
+let done_bit = done_v gt half
+let code = 16 * (p4 gt half) + 8 * (p3 gt half) + 4 * (p2 gt half) + 2 * (p1 gt half) + (p0 gt half)
+echo "search done $&done_bit code $&code"
+set code = "$&code"
+
+* block simulations at the corner's supply
+alter VDD dc={vdd}
+alter VBENCH dc={vdd}
+set level = {vdd}
+set half = {half}
+{trips}
+.endc
+.end
+"""
+
+# Each op starts a new plot and drops the vectors of the last one, so every
+# value that outlives an op is kept in a variable. The window is centred on
+# the trip point that the nominal step predicts from the code-16 one.
+TRIP = """
+* trip {name}: {vcm} V, code {code}, search {search}
+alter VCM dc={vcm}
+let bits = {code}
+alter VT4 dc = $level * floor(bits / 16)
+alter VT3 dc = $level * (floor(bits / 8) - 2 * floor(bits / 16))
+alter VT2 dc = $level * (floor(bits / 4) - 2 * floor(bits / 8))
+alter VT1 dc = $level * (floor(bits / 2) - 2 * floor(bits / 4))
+alter VT0 dc = $level * (bits - 2 * floor(bits / 2))
+alter VSE dc = $level * {search}
+let centre = {centre} - (bits - 16) * {lsb}
+let low = centre - {reach}
+let high = centre + {reach}
+set low = "$&low"
+set high = "$&high"
+alter VID dc=$low
+op
+let below = v(out) lt $half
+set below = "$&below"
+alter VID dc=$high
+op
+let above = v(out) gt $half
+set above = "$&above"
+if ($below eq 0) or ($above eq 0)
+  echo "trip {name} window $low $high not crossed"
+else
+  set count = 0
+  while $count lt {halvings}
+    let middle = ($low + $high) / 2
+    set middle = "$&middle"
+    alter VID dc=$middle
+    op
+    let side = v(out) gt $half
+    if side
+      set high = "$middle"
+    else
+      set low = "$middle"
+    end
+    let count = $count + 1
+    set count = "$&count"
+  end
+  let trip = ($low + $high) / 2
+  set trip_{name} = "$&trip"
+  let pins = v(trim4) + v(trim3) + v(trim2) + v(trim1) + v(trim0) + v(search)
+  echo "trip {name} $&trip pins $&pins"
+end
+"""
+
+TEMPERATURE = """
+* step at {temp} C
+option temp={temp}
+"""
+
+TRIP_LINE = re.compile(r"^trip (\w+) (\S+) pins (\S+)\s*$")
+SEARCH_LINE = re.compile(r"^search done (\S+) code (\S+)\s*$")
+
+# ---------------------------------------------------------------------------
+# Block simulations
+# ---------------------------------------------------------------------------
+
+
+def trip(name, vcm, code, search=0, centre="0", reach=20e-3, halvings=14):
+    return TRIP.format(name=name, vcm=vcm, code=code, search=search, centre=centre,
+                       lsb=LSB_GUESS, reach=reach, halvings=halvings)
+
+
+def plan():
+    """Every trip point that the model needs as (name, code, search), and the deck text."""
+    near = dict(reach=3e-3, halvings=9)
+    points, text = [], []
+
+    def add(name, code, search=0, **window):
+        points.append((name, code, search))
+        text.append(trip(name, 0.9, "$code" if code == "held" else code, search, **window))
+
+    # code 0 lies 16 steps away, where the step's spread moves it by about 2 mV
+    add("mid16", 16, reach=20e-3, halvings=12)
+    add("mid0", 0, centre="$trip_mid16", reach=5e-3, halvings=10)
+    for code in (17, 18, 20, 24):
+        add(f"mid{code}", code, centre="$trip_mid16", **near)
+    add("midsearch", 16, search=1, centre="$trip_mid16", **near)
+    add("midheld", "held", centre="$trip_mid16", **near)
+    for temp in DRIFT_TEMPS:
+        label = "cold" if temp < SEARCH_TEMP else "hot"
+        text.append(TEMPERATURE.format(temp=temp))
+        for code in (15, 17):
+            add(f"{label}{code}", code, centre="$trip_mid16", **near)
+    return points, "".join(text)
+
+
+def read_log(text, points, vdd):
+    """Search result and trip points; a missing, doubled or garbled line fails."""
+    searched = [SEARCH_LINE.match(line) for line in text.splitlines()]
+    searched = [match for match in searched if match]
+    if len(searched) != 1:
+        raise ValueError(f"expected one search line, found {len(searched)}")
+    done, code = (float(value) for value in searched[0].groups())
+    if done != 1:
+        raise ValueError("the trim search never raised done")
+    if code != int(code) or not 0 <= code <= model.CODE_MAX:
+        raise ValueError(f"search code {code} is not a code")
+    code = int(code)
+
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("trip ") and "not crossed" in line:
+            raise ValueError(line.strip())
+        match = TRIP_LINE.match(line)
+        if not match:
+            continue
+        name, value, pins = match.groups()
+        if name in found:
+            raise ValueError(f"trip {name} printed twice")
+        found[name] = (float(value), float(pins))
+
+    # The pins' sum tells that the code and SEARCH of each point were driven.
+    trips = {}
+    for name, point_code, search in points:
+        if name not in found:
+            raise ValueError(f"no trip point for {name}")
+        value, pins = found[name]
+        point_code = code if point_code == "held" else point_code
+        wanted = vdd * (bin(point_code).count("1") + search)
+        if abs(pins - wanted) > 0.05 * vdd:
+            raise ValueError(f"trip {name}: pins sum to {pins:.3f} V, not {wanted:.3f} V")
+        trips[name] = value
+    return code, trips
+
+
+# ---------------------------------------------------------------------------
+# Model from the trip points
+# ---------------------------------------------------------------------------
+
+
+def dac_from(trips):
+    weights = [trips[f"mid{16 + 2**index}"] for index in range(4)]
+    weights = tuple(trips["mid16"] - trip for trip in weights) + (trips["mid0"] - trips["mid16"],)
+    return model.Dac(weights, trips["midsearch"] - trips["mid16"])
+
+
+def step_at(trips, label):
+    return (trips[f"{label}15"] - trips[f"{label}17"]) / 2
+
+
+def report(code, trips):
+    dac = dac_from(trips)
+    part = model.Part(trips["mid16"], dac)
+    own = model.search(part)
+    error = model.trim_error(part, code, trips["midheld"])
+    step = dac.step
+
+    print(f"code = {code}")
+    print(f"model_code = {own}")
+    print(f"trim_error_mv = {error * 1e3:.4f}")
+    print(f"vos_held_mv = {trips['midheld'] * 1e3:.4f}")
+    print(f"model_held_mv = {part.trip(code) * 1e3:.4f}")
+    print(f"model_own_mv = {part.trip(own) * 1e3:.4f}")
+    print(f"raw_mv = {part.raw * 1e3:.4f}")
+    print(f"step_mv = {step * 1e3:.4f}")
+    for index, weight in enumerate(dac.weights_lsb()):
+        print(f"weight{index}_lsb = {weight:.4f}")
+    print(f"search_shift_lsb = {dac.search_shift / step:.4f}")
+
+    # step drift, trim condition otherwise
+    for label in ("cold", "hot"):
+        print(f"step_{label}_rel = {step_at(trips, label) / step:.4f}")
+
+
+def main():
+    root = Path.cwd()
+    run = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if float(os.environ["SIGNOFF_TEMP"]) != SEARCH_TEMP:
+        sys.exit(f"the model bench runs at {SEARCH_TEMP} C, the trim condition's temperature")
+
+    points, trips_text = plan()
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+                       search_supply=SEARCH_SUPPLY, search_temp=SEARCH_TEMP, vdd=vdd, half=vdd / 2,
+                       stop=READ_AT + 50e-6, read_at=READ_AT, trips=trips_text)
+    (run / "model.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=run, capture_output=True, text=True)
+    (run / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        sys.exit(f"ngspice exited with {done.returncode}; see {run / 'model.log'}")
+    try:
+        code, trips = read_log(done.stdout, points, vdd)
+    except ValueError as error:
+        sys.exit(f"{run / 'model.log'}: {error}")
+    report(code, trips)
+
+
+if __name__ == "__main__":
+    main()
