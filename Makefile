@@ -12,9 +12,10 @@ BENCHES   := iq delay offset offset_map wakeup wakeup_trimmed dac_wake servo tri
 LOGIC_RUN ?= build/logic/bench
 MAP_RUN   ?= build/offset_map
 MAP_JOBS  ?= 2
+FLOW_RUN  ?= build/flow
 export TMPDIR ?= /tmp
 
-.PHONY: all cosim tables gds plot sizing typical offset-map test pytest logic-bench logic-reset signoff long-record crossings clean
+.PHONY: all cosim tables gds plot sizing typical offset-map flow test pytest logic-bench logic-reset signoff long-record crossings clean
 
 all: cosim tables gds typical
 
@@ -85,6 +86,13 @@ offset-map:
 	-$(MAP_SIM) -j $(MAP_JOBS) --out $(MAP_RUN)
 	$(PYTHON) -m fumtrim.offset_map $(MAP_RUN)/spec/offset_map --expect 36 \
 	  --csv doc/offset_map.csv --rst doc/offset_map.rst --command "$(MAP_SIM)"
+
+# ---------------------------------------------------------------------------
+# Trim state machine through the stock OpenROAD flow
+# ---------------------------------------------------------------------------
+
+flow:
+	flow/run.sh $(FLOW_RUN)
 
 # ---------------------------------------------------------------------------
 # Tests

@@ -107,11 +107,17 @@ At tt its 50/50 point is 0.895 V, the NMOS share at 0.9 V 0.53, at least
 99 % of the tail reaches a pair, and gm_total spreads by 20.4 % across the
 input range, against the plan's 15 %.
 
+The state machine's flow rows were run on their own with `signoff sim
+signoff/comparator.toml flow`, not in a whole CI run. The stock OpenROAD
+flow routed it with 0 violations, and the worst slack over the slow
+(ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty with a 5 % derate was
+159997.4 ns for setup and 0.154 ns for hold, against the 200 us clock.
+
 Rows and parts not met or not built are listed, with their reasons, in
 `signoff/pending`, which CI prints. They are the error-and-noise model with
-its rows, the self-checking logic bench around the model, the OpenROAD flow
-of the state machine, the trim step's samples at ss_cold and ff_hot, the
-datasheet, the trim procedure and the records that were not run.
+its rows, the self-checking logic bench around the model, the trim step's
+samples at ss_cold and ff_hot, the datasheet, the trim procedure and the
+records that were not run.
 
 ## 4 Sign-off
 
@@ -138,7 +144,10 @@ the machine image.
 
 `.ci/run` installs the system and Python packages that these use (gdstk
 among them, for the layout) and calls `make test`. `make gds` draws the
-core and `make plot` renews its picture. `make sizing` prints every device with its gm/ID, |VGS|,
+core and `make plot` renews its picture. `make flow` takes the state
+machine through the stock OpenROAD flow on sky130hd into `build/flow`, in
+about a minute, and prints the routing violations and the worst setup and
+hold slack that the `flow` bench gives signoff. `make sizing` prints every device with its gm/ID, |VGS|,
 vdsat and mismatch at tt and ss_cold, read from the tables. The
 sizing code uses numpy. scipy is installed too, because the gm/ID table
 tests find the expected density of a synthetic table with its root finder.
