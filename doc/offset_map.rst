@@ -9,7 +9,8 @@ without mismatch by an upward bisection of 12 operating points at
 each common mode, and reads the summing stage's DC gain and the
 least VDS beyond vdsat of its PMOS sources and NMOS mirror there.
 The bisection starts from a bracket of +-16 mV, so it resolves
-7.8 uV. The circuit is the schematic with estimated wire loads.
+7.8 uV. The core is simulated from its extracted layout and the
+other blocks from their schematics with estimated wire loads.
 The corners ss_cold and ss_hot share one process, so the map's
 supply and temperature make their rows equal. The record
 was made by ``make offset-map``, which runs the command below and
@@ -28,10 +29,10 @@ temperature and common mode.
 =======  =================  ====================  ==========  =================  ========================  ===========================
 Corner   Least offset (mV)  Greatest offset (mV)  Least gain  Least margin (mV)  Trip above X, least (mV)  Trip above X, greatest (mV)
 =======  =================  ====================  ==========  =================  ========================  ===========================
-tt       -0.004             +0.004                2645        73                 -41                       +31
-ss_cold  -0.004             +0.004                2627        65                 -40                       +31
-ss_hot   -0.004             +0.004                2627        65                 -40                       +31
-ff_hot   -0.004             +0.004                2568        73                 -42                       +33
+tt       -0.004             +0.004                2758        73                 -45                       +32
+ss_cold  -0.004             +0.004                2754        65                 -43                       +39
+ss_hot   -0.004             +0.004                2754        65                 -43                       +39
+ff_hot   -0.004             +0.004                2646        70                 -45                       +35
 =======  =================  ====================  ==========  =================  ========================  ===========================
 
 3 Verdict
@@ -39,5 +40,5 @@ ff_hot   -0.004             +0.004                2568        73                
 
 Every point meets the project limits: offset within -0.5 mV to 0.5 mV,
 fold gain at least 1000 and margin at least 50 mV. The least margin is
-65.1 mV at ss_cold, 1.62 V, -40 C, 0.1 V common mode, and the least gain
-is 2568 at ff_hot, 1.62 V, -40 C, 0.3 V common mode.
+65.0 mV at ss_cold, 1.62 V, -40 C, 0.1 V common mode, and the least gain
+is 2646 at ff_hot, 1.62 V, -40 C, 0.3 V common mode.

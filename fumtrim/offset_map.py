@@ -150,8 +150,9 @@ def extreme(points, figure, pick):
 # ---------------------------------------------------------------------------
 
 
-def write_csv(points, path):
+def write_csv(points, path, command):
     with open(path, "w", newline="") as handle:
+        handle.write(f"# {command}\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["corner", "vdd_v", "temp_c", "vcm_v", *FIGURES])
         for p in points:
@@ -209,7 +210,8 @@ def report(points, bounds, command, csv_name):
              "each common mode, and reads the summing stage's DC gain and the",
              "least VDS beyond vdsat of its PMOS sources and NMOS mirror there.",
              "The bisection starts from a bracket of +-16 mV, so it resolves",
-             "7.8 uV. The circuit is the schematic with estimated wire loads.",
+             "7.8 uV. The core is simulated from its extracted layout and the",
+             "other blocks from their schematics with estimated wire loads.",
              "The corners ss_cold and ss_hot share one process, so the map's",
              "supply and temperature make their rows equal. The record",
              "was made by ``make offset-map``, which runs the command below and",
@@ -258,7 +260,7 @@ def main(argv=None):
         print(f"offset_map: {error}", file=sys.stderr)
         return 1
 
-    write_csv(points, args.csv)
+    write_csv(points, args.csv, args.command)
     Path(args.rst).write_text(report(points, bounds, args.command, Path(args.csv).name))
     missed = misses(points, bounds)
     print(f"offset_map: {len(points)} points, {len(missed)} outside the project limits")

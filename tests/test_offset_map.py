@@ -148,8 +148,9 @@ def test_record_files(tmp_path):
     run_folder(runs, "tt_vdd_1.62_temp_85", "* run at tt, 1.62 V, 85 C")
     run_folder(runs, "ff_hot_vdd_1.98_temp_-40", "* run at ff, 1.98 V, -40 C, res low, cap low")
     points = offset_map.collect(runs, CORNERS)
-    offset_map.write_csv(points, tmp_path / "map.csv")
+    offset_map.write_csv(points, tmp_path / "map.csv", "signoff sim map")
     with open(tmp_path / "map.csv") as handle:
+        assert handle.readline() == "# signoff sim map\n"
         rows = list(csv.DictReader(handle))
     assert len(rows) == 10
     assert rows[3]["sys_offset_mv"] == "-0.3100"
