@@ -15,7 +15,8 @@ MAP_JOBS  ?= 2
 FLOW_RUN  ?= build/flow
 export TMPDIR ?= /tmp
 
-.PHONY: all cosim tables gds plot sizing typical offset-map flow test pytest logic-bench logic-reset signoff long-record crossings clean
+.PHONY: all cosim tables gds plot sizing typical offset-map flow test pytest logic-bench logic-reset signoff long-record crossings \
+        plots wakeup-wave overdrive-delay trim-offsets clean
 
 all: cosim tables gds typical
 
@@ -142,6 +143,45 @@ long-record: cosim gds
 
 crossings: cosim gds
 	signoff/records/crossings.sh $(RECORDS)/crossings doc/crossings_record.rst $(RECORD_JOBS)
+
+# ---------------------------------------------------------------------------
+# Datasheet plots
+# ---------------------------------------------------------------------------
+# plots draws every PNG from the committed tables. Each table target runs
+# its simulation outside CI and names the command in the table's first line.
+
+PLOT_RUNS     := build/plots
+PLOT_JOBS     ?= 2
+WAVE_SIM      := $(SIGNOFF) sim signoff/records/plots.toml wakeup_wave --corner ss_cold --samples 0
+OVERDRIVE_SIM := $(SIGNOFF) sim signoff/comparator.toml overdrive --corner tt,ss_cold,ss_hot,ff_hot --samples 0
+TRIM_SIM      := $(SIGNOFF) sim signoff/comparator.toml trim --corner tt
+
+plots:
+	$(PYTHON) -m fumtrim.plots offset-map doc/offset_map.csv doc/plots/offset_map.png
+	$(PYTHON) -m fumtrim.plots wakeup doc/plots/wakeup_wave.csv doc/plots/wakeup_wave.png \
+	  --title "Wake-up at ss_cold, code 0, 5 mV above the trip point"
+	$(PYTHON) -m fumtrim.plots overdrive doc/plots/overdrive.csv doc/plots/overdrive.png
+	$(PYTHON) -m fumtrim.plots trim doc/plots/trim_offsets.csv doc/plots/trim_offsets.png
+
+wakeup-wave: cosim gds
+	rm -rf $(PLOT_RUNS)/wakeup_wave
+	$(WAVE_SIM) --out $(PLOT_RUNS)/wakeup_wave
+	$(PYTHON) -m fumtrim.plot_data wave $(PLOT_RUNS)/wakeup_wave/spec/wakeup_wave/ss_cold/wakeup_wave.dat \
+	  --csv doc/plots/wakeup_wave.csv --command "$(WAVE_SIM)"
+
+# A missed row makes signoff sim exit non-zero, and its values are still
+# plotted. A run that left no values fails in the table writer.
+overdrive-delay: cosim gds
+	rm -rf $(PLOT_RUNS)/overdrive
+	-$(OVERDRIVE_SIM) -j $(PLOT_JOBS) --out $(PLOT_RUNS)/overdrive
+	$(PYTHON) -m fumtrim.plot_data overdrive $(PLOT_RUNS)/overdrive \
+	  --csv doc/plots/overdrive.csv --command "$(OVERDRIVE_SIM)"
+
+trim-offsets: cosim gds
+	rm -rf $(PLOT_RUNS)/trim
+	-$(TRIM_SIM) -j $(PLOT_JOBS) --out $(PLOT_RUNS)/trim
+	$(PYTHON) -m fumtrim.plot_data trim $(PLOT_RUNS)/trim/spec/values.csv \
+	  --csv doc/plots/trim_offsets.csv --command "$(TRIM_SIM)"
 
 clean:
 	rm -rf build
