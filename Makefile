@@ -10,6 +10,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES   := iq delay offset offset_map wakeup wakeup_trimmed dac_wake servo trim function powerup
 LOGIC_RUN ?= build/logic/bench
+LOGIC_CASES := tests/cases/logic_cases.txt
 MAP_RUN   ?= build/offset_map
 MAP_JOBS  ?= 2
 export TMPDIR ?= /tmp
@@ -95,10 +96,14 @@ test: cosim gds pytest logic-bench signoff
 pytest: cosim tables
 	$(PYTHON) -m pytest -q tests
 
+# The case file is written again and compared with the committed one, so
+# that the bench never runs on the answers of an older model.
 logic-bench: logic-reset
 	mkdir -p $(LOGIC_RUN)
-	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_RUN)/trim_sar_tb.vvp tb/trim_sar_tb.sv rtl/trim_sar.sv
-	vvp -N $(LOGIC_RUN)/trim_sar_tb.vvp +sweep +start=alternate
+	$(PYTHON) -m fumtrim.logic_cases $(LOGIC_RUN)/logic_cases.txt > /dev/null
+	cmp $(LOGIC_CASES) $(LOGIC_RUN)/logic_cases.txt
+	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_RUN)/trim_sar_model_tb.vvp tb/trim_sar_model_tb.sv rtl/trim_sar.sv
+	vvp -N $(LOGIC_RUN)/trim_sar_model_tb.vvp +cases=$(LOGIC_CASES)
 
 logic-reset:
 	mkdir -p $(LOGIC_RUN)

@@ -11,21 +11,17 @@ import tempfile
 
 import pytest
 
-from fumtrim import sar
+from fumtrim import logic_cases, sar
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "trim_sar.sv"
-BENCH = ROOT / "tb" / "trim_sar_tb.sv"
+BENCH = ROOT / "tb" / "trim_sar_model_tb.sv"
 RESET_BENCH = ROOT / "tb" / "trim_sar_reset_tb.sv"
 RUN_AREA = ROOT / "build" / "logic"
 
-LSB_UV = 750
-HALF_UV = LSB_UV // 2
-SWEEP_LIMIT_UV = 10_000
-SWEEP_STEP_UV = 250
-
-RESULT = re.compile(
-    r"^result search=(\d+) start=(pulse|held) vos_uv=(-?\d+) code=(\d+) residual_uv=(-?\d+)$")
+# Every 50th case keeps more than the 56 that give each start style and
+# each start skew with start pulsed and held.
+CASE_STRIDE = 50
 
 
 # ---------------------------------------------------------------------------
@@ -58,28 +54,9 @@ def figure(text, name):
     return int(values[0])
 
 
-def searches_of(run):
-    """Per-search results and the failure count of a finished bench run."""
-    assert run.returncode == 0, run.stdout + run.stderr
-    results = [RESULT.match(line).groups() for line in run.stdout.splitlines() if RESULT.match(line)]
-    results = [{"start": start, "vos_uv": int(vos), "code": int(code), "residual_uv": int(residual)}
-               for _, start, vos, code, residual in results]
-    assert len(results) == figure(run.stdout, "searches"), run.stdout
-    return results, figure(run.stdout, "failures")
-
-
 def mutate(text, old, new):
     assert text.count(old) == 1, f"mutation target not found once: {old!r}"
     return text.replace(old, new)
-
-
-def sweep_points():
-    points = list(range(-SWEEP_LIMIT_UV, SWEEP_LIMIT_UV + 1, SWEEP_STEP_UV))
-    for step in range(-sar.CODE_MID, sar.CODE_MAX - sar.CODE_MID + 1):
-        boundary = step * LSB_UV - HALF_UV
-        if -SWEEP_LIMIT_UV < boundary < SWEEP_LIMIT_UV:
-            points += [boundary - 1, boundary + 1]
-    return points
 
 
 # ---------------------------------------------------------------------------
@@ -95,8 +72,16 @@ def run_folder():
 
 
 @pytest.fixture(scope="session")
+def case_file(run_folder):
+    cases = logic_cases.cases()[::CASE_STRIDE]
+    path = run_folder / "cases.txt"
+    path.write_text(logic_cases.text(cases))
+    return path, len(cases)
+
+
+@pytest.fixture(scope="session")
 def bench(run_folder):
-    return compile_bench(BENCH, RTL, run_folder / "trim_sar_tb.vvp")
+    return compile_bench(BENCH, RTL, run_folder / "trim_sar_model_tb.vvp")
 
 
 @pytest.fixture(scope="session")
@@ -160,85 +145,23 @@ def test_reference_rejects_bad_code(code, error):
 
 
 # ---------------------------------------------------------------------------
-# Bench runs
+# Model testbench
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("vos_uv, code", [(300, 16), (3100, 20), (-5000, 9)])
-def test_known_offsets(bench, vos_uv, code):
-    results, failures = searches_of(simulate(bench, f"+vos_uv={vos_uv}", "+start=pulse"))
-    assert failures == 0
-    assert [result["code"] for result in results] == [code]
-    assert results[0]["residual_uv"] == vos_uv - (code - 16) * LSB_UV
+def test_bench_passes_model_cases(bench, case_file):
+    path, count = case_file
+    run = simulate(bench, f"+cases={path}")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert figure(run.stdout, "cases") == count
+    assert figure(run.stdout, "failures") == 0
 
 
-@pytest.mark.parametrize("index, vos_uv", list(enumerate(sweep_points())))
-def test_sweep_against_reference(bench, index, vos_uv):
-    style = "held" if index % 2 else "pulse"
-    results, failures = searches_of(simulate(bench, f"+vos_uv={vos_uv}", f"+start={style}"))
-    assert failures == 0
-    assert len(results) == 1 and results[0]["start"] == style
-    assert results[0]["code"] == sar.final_code(vos_uv * 1e-6)
-    assert -HALF_UV <= results[0]["residual_uv"] <= HALF_UV
-
-
-@pytest.mark.parametrize("style", ["pulse", "held"])
-def test_start_styles_give_one_search(bench, style):
-    results, failures = searches_of(simulate(bench, "+vos_uv=-2600", f"+start={style}", "+hold_cycles=200"))
-    assert failures == 0
-    assert [(result["start"], result["code"]) for result in results] == [(style, sar.final_code(-2.6e-3))]
-
-
-@pytest.mark.parametrize("style", ["pulse", "held", "alternate"])
-def test_second_search_after_start_falls_and_rises(bench, style):
-    run = simulate(bench, "+vos_uv=3100", "+vos2_uv=-5000", "+searches=2", f"+start={style}")
-    results, failures = searches_of(run)
-    assert failures == 0
-    assert [result["code"] for result in results] == [20, 9]
-
-
-def test_start_rise_during_search_is_ignored(bench):
-    results, failures = searches_of(simulate(bench, "+vos_uv=3100", "+start=pulse", "+retrigger"))
-    assert failures == 0
-    assert [result["code"] for result in results] == [20]
-
-
-@pytest.mark.parametrize("skew_ns", [-99_999, -50_000, -1, 0, 1, 50_000, 99_999])
-@pytest.mark.parametrize("style, vos_uv", [("pulse", 3100), ("held", -5000)])
-def test_start_moved_across_clock_edge(bench, skew_ns, style, vos_uv):
-    results, failures = searches_of(simulate(bench, f"+vos_uv={vos_uv}", f"+start={style}",
-                                             f"+start_skew_ns={skew_ns}"))
-    assert failures == 0
-    assert [result["code"] for result in results] == [sar.final_code(vos_uv * 1e-6)]
-
-
-def test_bench_sweep_mode(bench):
-    results, failures = searches_of(simulate(bench, "+sweep", "+start=alternate"))
-    assert failures == 0
-    assert [result["vos_uv"] for result in results] == sweep_points()
-    assert [result["code"] for result in results] == [sar.final_code(vos * 1e-6) for vos in sweep_points()]
-    assert {result["start"] for result in results} == {"pulse", "held"}
-
-
-@pytest.mark.parametrize("options", [
-    ["+vos_uv=3.1", "+start=pulse"],
-    ["+vos_uv=3100x", "+start=pulse"],
-    ["+vos_uv=", "+start=pulse"],
-    ["+start=pulse"],
-    ["+vos_uv=3100"],
-    ["+vos_uv=3100", "+start=level"],
-    ["+vos_uv=3100", "+start=pulse", "+searches=two"],
-    ["+vos_uv=3100", "+start=pulse", "+start_skew_ns=100000"],
-    ["+vos_uv=3100", "+start=pulse", "+start_skew_ns=1us"],
-])
-def test_bench_rejects_missing_or_garbled_options(bench, options):
+@pytest.mark.parametrize("options", [[], ["+cases="], ["+case=cases.txt"]])
+def test_bench_needs_a_case_file(bench, options):
     run = simulate(bench, *options)
     assert run.returncode != 0
     assert "failures = " not in run.stdout
 
-
-# ---------------------------------------------------------------------------
-# Bench against broken logic
-# ---------------------------------------------------------------------------
 
 BROKEN_SEARCHES = {
     # bit decided one edge early, on the previous trial's answer
@@ -255,12 +178,13 @@ BROKEN_SEARCHES = {
 
 
 @pytest.mark.parametrize("name", sorted(BROKEN_SEARCHES))
-def test_bench_catches_broken_search(run_folder, name):
+def test_bench_catches_broken_search(run_folder, case_file, name):
     broken = run_folder / f"broken_{name}.sv"
     broken.write_text(mutate(RTL.read_text(), *BROKEN_SEARCHES[name]))
     image = compile_bench(BENCH, broken, broken.with_suffix(".vvp"))
-    _, failures = searches_of(simulate(image, "+sweep", "+start=alternate"))
-    assert failures > 0
+    run = simulate(image, f"+cases={case_file[0]}")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert figure(run.stdout, "failures") > 0
 
 
 # ---------------------------------------------------------------------------
