@@ -51,8 +51,9 @@ signoff/pending.
      - fatal
      - Three cycles a bit behind the two-flop synchroniser, 17 cycles a
        search.
-     - Icarus bench (tests/test_trim_sar.py) with +0.30, +3.1 and -5 mV and
-       a sweep over 10 mV either side; planted fault
+     - Icarus bench around the model (logic_bench row), which checks every
+       trial and the final code over 12 mV either side of zero and 1 uV
+       either side of each code boundary; planted fault
        decision_one_trial_late, caught by function_typical.
      - covered
    * - DR-4
@@ -60,7 +61,8 @@ signoff/pending.
        positive offset to code 31.
      - fatal
      - Fixed-polarity keep rule, set by the DAC's A side.
-     - Icarus bench with offsets of both signs; trim bench.
+     - Icarus bench around the model with offsets of both signs; trim
+       bench.
      - covered
    * - DR-5
      - Cosim outputs fall to zero at each new analysis, so a held code would
@@ -75,7 +77,8 @@ signoff/pending.
      - A search that truncates leaves up to a whole step of residual.
      - serious
      - SEARCH adds half a step during the search.
-     - Icarus sweep (residual within half a step); offset_trimmed row.
+     - model cases (residual within half a step, tests of the case
+       writer); offset_trimmed row.
      - covered
    * - DR-7
      - A model error near a code boundary flips the code.
@@ -206,7 +209,8 @@ signoff/pending.
        read.
      - A search starts only on a clocked rising edge of start, and done and
        the code hold while start stays high.
-     - Icarus bench with a pulse, a held and an alternating start.
+     - Icarus bench around the model, with start pulsed, held and pulsed
+       again during the search.
      - covered
 
 4 Findings on the first cut

@@ -45,7 +45,14 @@ the DAC units, the reference and its switches) is drawn by
 centroid, with each bit's units symmetric about the array's centre and the
 reference units at the centre. A picture of it is `doc/core_layout.png`,
 made by `make plot`. The trim state machine is `rtl/trim_sar.sv`, run in
-ngspice through d_cosim with Verilator.
+ngspice through d_cosim with Verilator. Its Icarus testbench
+`tb/trim_sar_model_tb.sv` takes every comparator decision from the
+error-and-noise model, through the case file `tests/cases/logic_cases.txt`
+written by `python3 -m fumtrim.logic_cases tests/cases/logic_cases.txt`.
+The file holds 3042 parts at three common modes, 27 C and both temperature
+ends, with unequal bit weights and other search shifts, and the model's
+parameters are typed into `fumtrim/logic_cases.py` with the runs that made
+them.
 
 ## 2 Ports
 
@@ -90,6 +97,7 @@ schematic". The trim step rows run on the extracted core alone.
 | function_typical, function_corners | 0 errors | 0 | tt, every corner | extracted core |
 | servo_stability | at least 45 degrees | 57.4 degrees | every corner | extracted core |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL |
+| logic_bench | 0 failures | 0 | Icarus, 3042 model cases | RTL and model |
 | delay_stretch (stretch) | 1.5 us | missed, 2.37 us | every corner; missed on the falling edge at tt, ss_hot and ff_hot | extracted core |
 | core_area (reported) | none | 23024 um2 | bounding box | layout |
 | trim_step | 0.65 to 0.85 mV | 0.656 to 0.839 mV | 20 samples at tt | extracted core alone |
@@ -107,9 +115,13 @@ At tt its 50/50 point is 0.895 V, the NMOS share at 0.9 V 0.53, at least
 99 % of the tail reaches a pair, and gm_total spreads by 20.4 % across the
 input range, against the plan's 15 %.
 
+The logic_bench row was met after that CI run, in
+`signoff sim signoff/comparator.toml logic --corner tt`, which printed
+failures = 0 over 3042 cases.
+
 Rows and parts not met or not built are listed, with their reasons, in
 `signoff/pending`, which CI prints. They are the error-and-noise model with
-its rows, the self-checking logic bench around the model, the OpenROAD flow
+its rows, the OpenROAD flow
 of the state machine, the trim step's samples at ss_cold and ff_hot, the
 datasheet, the trim procedure and the records that were not run.
 
