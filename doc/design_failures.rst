@@ -275,3 +275,17 @@ extracted core with the servo, dac_wake and dac_step benches.
 The units were returned to single cells. Reaching 4 % needs a DAC line
 that can drive about four times the unit gate area, which is a change to
 cmp_dacservo and cmp_dacstart.
+
+18 Noise bench voided by its plot names
+---------------------------------------
+
+The first run of the noise bench at tt stopped with "no such plot named
+noise1" and wrote no spectrum. ngspice numbers its plots across every
+analysis of a session, and after the 17 operating points of the bisection
+the spectra were no longer in noise1. The bench now notes the summary plot
+in ``$curplot`` after ``.noise`` and reaches the spectra with ``setplot
+previous``. The gain was first taken as the output spectrum over the input
+spectrum, which is 0/0 where no device makes noise, so a silent circuit
+stopped ngspice with an error instead of reading zero (seen on the kT/C test
+deck with its resistor made noiseless). The gain now comes from an ``.ac``
+of its own at the same operating point.

@@ -176,8 +176,8 @@ def read_parts(path):
         raise ValueError(f"{path}: no onoise_total")
 
     # A device's own total is named onoise_total.DEVICE, and each of its
-    # generators one more segment on (.id, .1overf). ngspice joins them with
-    # dots or with underscores, depending on its mode.
+    # generators one more segment on (.id, .1overf). The kit's BSIM4 devices
+    # join the names with dots, resistors and simpler models with underscores.
     devices = {}
     for name, value in values.items():
         if not re.match(r"onoise_total[._].", name):
