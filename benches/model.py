@@ -8,13 +8,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import blocks
 from fumtrim import model
 
 SEARCH_SUPPLY = 1.8
 SEARCH_TEMP = 27
 READ_AT = 3.85e-3
 DRIFT_TEMPS = (-40, 85)
-LSB_GUESS = 0.75e-3
 
 DECK = """\
 * model.sp  Live trim search, then the model's block simulations
@@ -96,73 +96,16 @@ set half = {half}
 .end
 """
 
-# Each op starts a new plot and drops the vectors of the last one, so every
-# value that outlives an op is kept in a variable. The window is centred on
-# the trip point that the nominal step predicts from the code-16 one.
-TRIP = """
-* trip {name}: {vcm} V, code {code}, search {search}
-alter VCM dc={vcm}
-let bits = {code}
-alter VT4 dc = $level * floor(bits / 16)
-alter VT3 dc = $level * (floor(bits / 8) - 2 * floor(bits / 16))
-alter VT2 dc = $level * (floor(bits / 4) - 2 * floor(bits / 8))
-alter VT1 dc = $level * (floor(bits / 2) - 2 * floor(bits / 4))
-alter VT0 dc = $level * (bits - 2 * floor(bits / 2))
-alter VSE dc = $level * {search}
-let centre = {centre} - (bits - 16) * {lsb}
-let low = centre - {reach}
-let high = centre + {reach}
-set low = "$&low"
-set high = "$&high"
-alter VID dc=$low
-op
-let below = v(out) lt $half
-set below = "$&below"
-alter VID dc=$high
-op
-let above = v(out) gt $half
-set above = "$&above"
-if ($below eq 0) or ($above eq 0)
-  echo "trip {name} window $low $high not crossed"
-else
-  set count = 0
-  while $count lt {halvings}
-    let middle = ($low + $high) / 2
-    set middle = "$&middle"
-    alter VID dc=$middle
-    op
-    let side = v(out) gt $half
-    if side
-      set high = "$middle"
-    else
-      set low = "$middle"
-    end
-    let count = $count + 1
-    set count = "$&count"
-  end
-  let trip = ($low + $high) / 2
-  set trip_{name} = "$&trip"
-  let pins = v(trim4) + v(trim3) + v(trim2) + v(trim1) + v(trim0) + v(search)
-  echo "trip {name} $&trip pins $&pins"
-end
-"""
-
 TEMPERATURE = """
 * step at {temp} C
 option temp={temp}
 """
 
-TRIP_LINE = re.compile(r"^trip (\w+) (\S+) pins (\S+)\s*$")
 SEARCH_LINE = re.compile(r"^search done (\S+) code (\S+)\s*$")
 
 # ---------------------------------------------------------------------------
 # Block simulations
 # ---------------------------------------------------------------------------
-
-
-def trip(name, vcm, code, search=0, centre="0", reach=20e-3, halvings=14):
-    return TRIP.format(name=name, vcm=vcm, code=code, search=search, centre=centre,
-                       lsb=LSB_GUESS, reach=reach, halvings=halvings)
 
 
 def plan():
@@ -172,7 +115,7 @@ def plan():
 
     def add(name, code, search=0, **window):
         points.append((name, code, search))
-        text.append(trip(name, 0.9, "$code" if code == "held" else code, search, **window))
+        text.append(blocks.trip(name, 0.9, "$code" if code == "held" else code, search, **window))
 
     # code 0 lies 16 steps away, where the step's spread moves it by about 2 mV
     add("mid16", 16, reach=20e-3, halvings=12)
@@ -200,32 +143,7 @@ def read_log(text, points, vdd):
         raise ValueError("the trim search never raised done")
     if code != int(code) or not 0 <= code <= model.CODE_MAX:
         raise ValueError(f"search code {code} is not a code")
-    code = int(code)
-
-    found = {}
-    for line in text.splitlines():
-        if line.startswith("trip ") and "not crossed" in line:
-            raise ValueError(line.strip())
-        match = TRIP_LINE.match(line)
-        if not match:
-            continue
-        name, value, pins = match.groups()
-        if name in found:
-            raise ValueError(f"trip {name} printed twice")
-        found[name] = (float(value), float(pins))
-
-    # The pins' sum tells that the code and SEARCH of each point were driven.
-    trips = {}
-    for name, point_code, search in points:
-        if name not in found:
-            raise ValueError(f"no trip point for {name}")
-        value, pins = found[name]
-        point_code = code if point_code == "held" else point_code
-        wanted = vdd * (bin(point_code).count("1") + search)
-        if abs(pins - wanted) > 0.05 * vdd:
-            raise ValueError(f"trip {name}: pins sum to {pins:.3f} V, not {wanted:.3f} V")
-        trips[name] = value
-    return code, trips
+    return int(code), blocks.read_trips(text, points, vdd, int(code))
 
 
 # ---------------------------------------------------------------------------

@@ -43,7 +43,7 @@ def device(name, drain, gate, source, body, kind, width, length, note=""):
 def lines():
     out = [HEADER]
 
-    out.append("* reference, 10 units and their feed")
+    out.append(f"* reference, {REFERENCE_UNITS} units and their feed")
     out.append(device("XMPR", "DR", "VBT", "VDD", "VDD", "pfet", FEED_W, FEED_L,
                       "W*L 53 um2 for 1.6 % current sigma, W/L set for a 0.75 mV step"))
     for index in range(REFERENCE_UNITS):

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ LSB = 0.75e-3
 
 
 def load_bench():
+    sys.path.insert(0, str(ROOT / "benches"))
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)

@@ -1,0 +1,92 @@
+# ---------------------------------------------------------------------------
+# blocks.py  Trip-point bisection shared by the model's benches
+# ---------------------------------------------------------------------------
+import re
+
+LSB_GUESS = 0.75e-3
+
+# Each op starts a new plot and drops the vectors of the last one, so every
+# value that outlives an op is kept in a variable. The window is centred on
+# the trip point that the nominal step predicts from the code-16 one.
+TRIP = """
+* trip {name}: {vcm} V, code {code}, search {search}
+alter VCM dc={vcm}
+let bits = {code}
+alter VT4 dc = $level * floor(bits / 16)
+alter VT3 dc = $level * (floor(bits / 8) - 2 * floor(bits / 16))
+alter VT2 dc = $level * (floor(bits / 4) - 2 * floor(bits / 8))
+alter VT1 dc = $level * (floor(bits / 2) - 2 * floor(bits / 4))
+alter VT0 dc = $level * (bits - 2 * floor(bits / 2))
+alter VSE dc = $level * {search}
+let centre = {centre} - (bits - 16) * {lsb}
+let low = centre - {reach}
+let high = centre + {reach}
+set low = "$&low"
+set high = "$&high"
+alter VID dc=$low
+op
+let below = v(out) lt $half
+set below = "$&below"
+alter VID dc=$high
+op
+let above = v(out) gt $half
+set above = "$&above"
+if ($below eq 0) or ($above eq 0)
+  echo "trip {name} window $low $high not crossed"
+else
+  set count = 0
+  while $count lt {halvings}
+    let middle = ($low + $high) / 2
+    set middle = "$&middle"
+    alter VID dc=$middle
+    op
+    let side = v(out) gt $half
+    if side
+      set high = "$middle"
+    else
+      set low = "$middle"
+    end
+    let count = $count + 1
+    set count = "$&count"
+  end
+  let trip = ($low + $high) / 2
+  set trip_{name} = "$&trip"
+  let pins = v(trim4) + v(trim3) + v(trim2) + v(trim1) + v(trim0) + v(search)
+  echo "trip {name} $&trip pins $&pins"
+end
+"""
+
+TRIP_LINE = re.compile(r"^trip (\w+) (\S+) pins (\S+)\s*$")
+
+
+def trip(name, vcm, code, search=0, centre="0", reach=20e-3, halvings=14):
+    return TRIP.format(name=name, vcm=vcm, code=code, search=search, centre=centre,
+                       lsb=LSB_GUESS, reach=reach, halvings=halvings)
+
+
+def read_trips(text, points, vdd, held=None):
+    """Trip points by name; a missing, doubled, uncrossed or wrongly driven one fails."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("trip ") and "not crossed" in line:
+            raise ValueError(line.strip())
+        match = TRIP_LINE.match(line)
+        if not match:
+            continue
+        name, value, pins = match.groups()
+        if name in found:
+            raise ValueError(f"trip {name} printed twice")
+        found[name] = (float(value), float(pins))
+
+    # The pins' sum tells that the code and SEARCH of each point were driven.
+    trips = {}
+    for name, code, search in points:
+        if name not in found:
+            raise ValueError(f"no trip point for {name}")
+        value, pins = found[name]
+        code = held if code == "held" else code
+        wanted = vdd * (bin(code).count("1") + search)
+        if abs(pins - wanted) > 0.05 * vdd:
+            raise ValueError(f"trip {name}: pins sum to {pins:.3f} V, not {wanted:.3f} V")
+        trips[name] = value
+    return trips

@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# yield.py  Trim yield over model draws, from block simulations
+# ---------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import blocks
+from fumtrim import model, noise
+
+TRIM_SUPPLY = 1.8
+TRIM_TEMP = 27
+DRAWS = 1000
+DRAW_SEED = 20261225
+
+# The model's sigmas come from mismatch draws of the project's own fixed
+# seeds, one ngspice session each, because one session keeps one draw.
+BLOCK_SEEDS = range(101, 121)
+
+DECK = """\
+* yield_block.sp  Trip points at codes 15, 16 and 17, trim condition
+.include {header}
+.include {netlist}
+.include {root}/cells/comparator.spice
+
+* supplies
+VDD     vdd   0  {supply}
+VBENCH  vdd_b 0  {supply}
+
+* reference mirror
+IREF    pref  0  1u
+XMB1    pref  pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2    ibias pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* inputs through 1 kOhm
+VCM     inn_s 0      0.9
+VID     inp_s inn_s  0
+RIP     inp_s inp    1k
+RIN     inn_s inn    1k
+VPD     pd    0      0
+
+* code and SEARCH from bench sources
+VT4     trim4  0  0
+VT3     trim3  0  0
+VT2     trim2  0  0
+VT1     trim1  0  0
+VT0     trim0  0  0
+VSE     search 0  0
+
+XDUT vdd 0 inp inn ibias pd trim4 trim3 trim2 trim1 trim0 search out comparator
+XL1  out 0 0 vdd_b vdd_b load1 sky130_fd_sc_hd__inv_1
+XL2  out 0 0 vdd_b vdd_b load2 sky130_fd_sc_hd__inv_1
+
+.control
+option numdgt=9
+option temp={temp}
+set level = {supply}
+set half = {half}
+{trips}
+.endc
+.end
+"""
+
+POINTS = (("code16", 16, 0), ("code15", 15, 0), ("code17", 17, 0))
+SEED_LINE = re.compile(r"^\.option\s+seed\s*=\s*\d+\s*$", re.IGNORECASE | re.MULTILINE)
+SWITCH_LINE = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\d+\s*$", re.IGNORECASE | re.MULTILINE)
+
+# ---------------------------------------------------------------------------
+# Block simulations
+# ---------------------------------------------------------------------------
+
+
+def seeded_header(header, seed):
+    """The corner's header with mismatch on and the given seed."""
+    if len(SEED_LINE.findall(header)) != 1 or len(SWITCH_LINE.findall(header)) != 1:
+        raise ValueError("the header must hold one seed option and one MC_MM_SWITCH parameter")
+    header = SEED_LINE.sub(f".option seed={seed}", header)
+    return SWITCH_LINE.sub(".param MC_MM_SWITCH=1", header)
+
+
+def trips_deck(header, netlist, root):
+    near = dict(centre="$trip_code16", reach=3e-3, halvings=9)
+    text = blocks.trip("code16", 0.9, 16, reach=20e-3, halvings=12)
+    text += blocks.trip("code15", 0.9, 15, **near) + blocks.trip("code17", 0.9, 17, **near)
+    return DECK.format(header=header, netlist=netlist, root=root, supply=TRIM_SUPPLY, temp=TRIM_TEMP,
+                       half=TRIM_SUPPLY / 2, trips=text)
+
+
+def noise_deck(header, netlist, root):
+    """The noise bench's own deck at the trim condition."""
+    body = (root / "benches" / "noise.sp").read_text().splitlines()
+    include = ".include ../cells/comparator.spice"
+    if body.count(include) != 1:
+        raise ValueError(f"benches/noise.sp must include the comparator once as '{include}'")
+    body = [f".include {root}/cells/comparator.spice" if line == include else line for line in body[1:]]
+    return "\n".join(["* yield_noise.sp  Input noise at the trim condition", f".include {header}",
+                      f".include {netlist}", f".option temp={TRIM_TEMP}", *body]) + "\n"
+
+
+def run(deck, folder, name):
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {done.returncode}; see {folder / name}.log")
+    return done.stdout
+
+# ---------------------------------------------------------------------------
+# Population from the blocks
+# ---------------------------------------------------------------------------
+# A step is 31 units' worth of current, so its spread holds the units' own
+# share, sigma_unit / sqrt(31), which the draws add back bit by bit. The MSB
+# transition compares 16 units with 15, so its DNL has a sigma of
+# sqrt(31) sigma_unit.
+
+
+def population(blocks_found, noise_rms):
+    raw = np.array([trips["code16"] for trips in blocks_found])
+    step = np.array([(trips["code15"] - trips["code17"]) / 2 for trips in blocks_found])
+    dnl = np.array([(trips["code15"] - trips["code16"]) / s - 1 for trips, s in zip(blocks_found, step)])
+    if raw.size < 3:
+        raise ValueError(f"{raw.size} block simulations are too few for a sigma")
+    if np.any(step <= 0):
+        raise ValueError("a block simulation gave a step that does not lower the trip point")
+    unit_sigma = float(np.std(dnl, ddof=1)) / math.sqrt(model.CODE_MAX)
+    step_sigma = float(np.std(step, ddof=1) / np.mean(step))
+    reference_sigma = math.sqrt(max(step_sigma**2 - unit_sigma**2 / model.CODE_MAX, 0.0))
+    return model.Population(raw_mean=float(np.mean(raw)), raw_sigma=float(np.std(raw, ddof=1)),
+                            step=float(np.mean(step)), step_sigma=reference_sigma,
+                            unit_sigma=unit_sigma, noise_rms=noise_rms), step_sigma
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    base = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    if (vdd, temp) != (TRIM_SUPPLY, TRIM_TEMP):
+        sys.exit(f"the yield bench runs at the trim condition, {TRIM_SUPPLY} V and {TRIM_TEMP} C")
+
+    try:
+        found = []
+        for seed in BLOCK_SEEDS:
+            header = folder / f"header_seed{seed}.spice"
+            header.write_text(seeded_header(base, seed))
+            text = run(trips_deck(header, netlist, root), folder, f"block_seed{seed}")
+            found.append(blocks.read_trips(text, POINTS, TRIM_SUPPLY))
+        run(noise_deck(os.environ["SIGNOFF_HEADER"], netlist, root), folder, "yield_noise")
+        input_noise = noise.file_noise(folder / "noise.dat")
+        parts, step_sigma = population(found, input_noise.rms)
+    except (RuntimeError, ValueError) as error:
+        sys.exit(str(error))
+
+    result = model.trim_yield(parts, DRAWS, DRAW_SEED)
+    residuals = result.residuals
+    np.savetxt(folder / "yield_residuals.csv", np.column_stack([residuals * 1e3, result.codes]),
+               fmt=["%.5f", "%d"], delimiter=",", header="residual_mv,code", comments="")
+
+    print("Input noise is an estimate from .noise at the DC trip point")
+    print(f"trim_yield_pct = {result.yield_pct:.2f}")
+    print(f"draws = {residuals.size}")
+    print(f"residual_mean_mv = {np.mean(residuals) * 1e3:.4f}")
+    print(f"residual_sigma_mv = {np.std(residuals) * 1e3:.4f}")
+    print(f"residual_worst_mv = {np.max(np.abs(residuals)) * 1e3:.4f}")
+    print(f"code_low = {result.codes.min()}")
+    print(f"code_high = {result.codes.max()}")
+    print(f"block_samples = {len(found)}")
+    print(f"raw_mean_mv = {parts.raw_mean * 1e3:.4f}")
+    print(f"raw_sigma_mv = {parts.raw_sigma * 1e3:.4f}")
+    print(f"step_mv = {parts.step * 1e3:.4f}")
+    print(f"step_sigma_pct = {step_sigma * 100:.3f}")
+    print(f"unit_sigma_pct = {parts.unit_sigma * 100:.3f}")
+    print(f"noise_uv_rms = {input_noise.rms * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()
