@@ -353,7 +353,7 @@ core was drawn. The cases below were found while building them. Status
      - model_agreement (worst 0.155 mV over 20 samples at tt)
      - covered
    * - M-2
-     - The trim step drifts by -28.6 % at -40 C and +29.0 % at 85 C at tt
+     - The trim step drifts by -29.3 % at -40 C and +28.9 % at 85 C at tt
        (-28.0 % and +28.8 % at ss, -30.2 % and +28.4 % at ff, 1.8 V),
        against the -10.5 % to +11.9 % of the first cut and the -18.5 % of
        DR-28. The unit current is a fixed share of the tail, set by IBIAS,
