@@ -8,7 +8,7 @@ Block benches, ss_cold_high_supply
 
 Made by::
 
-   
+   signoff sim signoff/comparator.toml iq delay offset_map dac_wake servo powerup --samples 0 --corner ss_cold --at vdd=1.98
 
 It printed::
 
@@ -34,7 +34,7 @@ DAC line after a 0.2 us PD pulse, ss_cold_high_supply
 
 Made by::
 
-   
+   signoff sim signoff/comparator.toml dac_wake --samples 0 --at pulse=2e-7 --corner ss_cold --at vdd=1.98
 
 It printed::
 
@@ -47,7 +47,7 @@ Input stage across common mode, ss_cold_high_supply
 
 Made by::
 
-   
+   signoff sim signoff/comparator.toml common_mode --schematic --corner ss_cold --at vdd=1.98
 
 It printed::
 
@@ -60,7 +60,7 @@ Block benches, ff_cold
 
 Made by::
 
-   
+   signoff sim signoff/comparator.toml iq delay offset_map dac_wake servo powerup --samples 0 --corner ff_hot --at temp=-40 --at vdd=1.62,1.98
 
 It printed::
 
@@ -91,7 +91,7 @@ DAC line after a 0.2 us PD pulse, ff_cold
 
 Made by::
 
-   
+   signoff sim signoff/comparator.toml dac_wake --samples 0 --at pulse=2e-7 --corner ff_hot --at temp=-40 --at vdd=1.62,1.98
 
 It printed::
 
@@ -105,7 +105,7 @@ Input stage across common mode, ff_cold
 
 Made by::
 
-   
+   signoff sim signoff/comparator.toml common_mode --schematic --corner ff_hot --at temp=-40 --at vdd=1.62,1.98
 
 It printed::
 
@@ -119,7 +119,7 @@ Block benches, ff_hot_low_supply
 
 Made by::
 
-   
+   signoff sim signoff/comparator.toml iq delay offset_map dac_wake servo powerup --samples 0 --corner ff_hot --at vdd=1.62
 
 It printed::
 
@@ -147,7 +147,7 @@ DAC line after a 0.2 us PD pulse, ff_hot_low_supply
 
 Made by::
 
-   
+   signoff sim signoff/comparator.toml dac_wake --samples 0 --at pulse=2e-7 --corner ff_hot --at vdd=1.62
 
 It printed::
 
@@ -160,7 +160,7 @@ Input stage across common mode, ff_hot_low_supply
 
 Made by::
 
-   
+   signoff sim signoff/comparator.toml common_mode --schematic --corner ff_hot --at vdd=1.62
 
 It printed::
 
@@ -173,7 +173,7 @@ Block benches, sf_fs
 
 Made by::
 
-   
+   signoff sim signoff/records/crossings.toml iq delay offset_map dac_wake servo powerup --samples 0 --corner sf,fs --at vdd=1.62,1.98 --at temp=-40,85
 
 It printed::
 
@@ -242,7 +242,7 @@ DAC line after a 0.2 us PD pulse, sf_fs
 
 Made by::
 
-   
+   signoff sim signoff/records/crossings.toml dac_wake --samples 0 --at pulse=2e-7 --corner sf,fs --at vdd=1.62,1.98 --at temp=-40,85
 
 It printed::
 
@@ -262,7 +262,7 @@ Input stage across common mode, sf_fs
 
 Made by::
 
-   
+   signoff sim signoff/records/crossings.toml common_mode --schematic --corner sf,fs --at vdd=1.62,1.98 --at temp=-40,85
 
 It printed::
 
@@ -282,7 +282,7 @@ Block benches, passives
 
 Made by::
 
-   
+   signoff sim signoff/records/crossings.toml iq delay offset_map dac_wake servo powerup --samples 0 --corner ss_cold_low_rc,ff_hot_high_rc
 
 It printed::
 
@@ -321,7 +321,7 @@ DAC line after a 0.2 us PD pulse, passives
 
 Made by::
 
-   
+   signoff sim signoff/records/crossings.toml dac_wake --samples 0 --at pulse=2e-7 --corner ss_cold_low_rc,ff_hot_high_rc
 
 It printed::
 
@@ -335,7 +335,7 @@ Input stage across common mode, passives
 
 Made by::
 
-   
+   signoff sim signoff/records/crossings.toml common_mode --schematic --corner ss_cold_low_rc,ff_hot_high_rc
 
 It printed::
 
@@ -349,7 +349,7 @@ Trim step at the trim condition, sf and fs, 20 samples
 
 Made by::
 
-   
+   signoff sim signoff/records/core_crossings.toml dac_step --corner sf,fs
 
 It printed::
 
