@@ -16,7 +16,7 @@ MAP_JOBS  ?= 2
 FLOW_RUN  ?= build/flow
 export TMPDIR ?= /tmp
 
-.PHONY: all cosim tables gds plot sizing typical offset-map flow test pytest logic-bench logic-reset signoff long-record crossings clean
+.PHONY: all cosim tables gds plot sizing typical offset-map flow test pytest logic-bench logic-reset signoff long-record crossings datasheet-tables clean
 
 all: cosim tables gds typical
 
@@ -147,6 +147,18 @@ long-record: cosim gds
 
 crossings: cosim gds
 	signoff/records/crossings.sh $(RECORDS)/crossings doc/crossings_record.rst $(RECORD_JOBS)
+
+# ---------------------------------------------------------------------------
+# Datasheet figures from a whole sign-off run
+# ---------------------------------------------------------------------------
+# Run after make test. DATASHEET_RUN names the run in the generated table.
+
+DATASHEET_RUN ?= make test in this checkout
+
+datasheet-tables:
+	$(PYTHON) -m fumtrim.datasheet --run "$(DATASHEET_RUN)" \
+	  --config signoff/comparator.toml build/signoff/comparator/spec/values.csv \
+	  --config signoff/core.toml build/signoff/core/spec/values.csv doc/datasheet_figures.rst
 
 clean:
 	rm -rf build
