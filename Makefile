@@ -8,15 +8,16 @@ SIGNOFF   ?= signoff
 SIGNOFF_FLAGS ?=
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES   := iq delay offset offset_map wakeup wakeup_trimmed dac_wake servo trim function powerup
+BENCHES   := iq delay overdrive noise offset offset_map wakeup wakeup_trimmed dac_wake servo trim function powerup
 LOGIC_RUN ?= build/logic/bench
+LOGIC_CASES := tests/cases/logic_cases.txt
 MAP_RUN   ?= build/offset_map
 MAP_JOBS  ?= 2
 FLOW_RUN  ?= build/flow
 export TMPDIR ?= /tmp
 
 .PHONY: all cosim tables gds plot sizing typical offset-map flow test pytest logic-bench logic-reset signoff long-record crossings \
-        plots wakeup-wave overdrive-delay trim-offsets clean
+        datasheet-tables plots wakeup-wave overdrive-delay trim-offsets clean
 
 all: cosim tables gds typical
 
@@ -104,10 +105,14 @@ test: cosim gds pytest logic-bench signoff
 pytest: cosim tables
 	$(PYTHON) -m pytest -q tests
 
+# The case file is written again and compared with the committed one, so
+# that the bench never runs on the answers of an older model.
 logic-bench: logic-reset
 	mkdir -p $(LOGIC_RUN)
-	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_RUN)/trim_sar_tb.vvp tb/trim_sar_tb.sv rtl/trim_sar.sv
-	vvp -N $(LOGIC_RUN)/trim_sar_tb.vvp +sweep +start=alternate
+	$(PYTHON) -m fumtrim.logic_cases $(LOGIC_RUN)/logic_cases.txt > /dev/null
+	cmp $(LOGIC_CASES) $(LOGIC_RUN)/logic_cases.txt
+	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_RUN)/trim_sar_model_tb.vvp tb/trim_sar_model_tb.sv rtl/trim_sar.sv
+	vvp -N $(LOGIC_RUN)/trim_sar_model_tb.vvp +cases=$(LOGIC_CASES)
 
 logic-reset:
 	mkdir -p $(LOGIC_RUN)
@@ -143,6 +148,18 @@ long-record: cosim gds
 
 crossings: cosim gds
 	signoff/records/crossings.sh $(RECORDS)/crossings doc/crossings_record.rst $(RECORD_JOBS)
+
+# ---------------------------------------------------------------------------
+# Datasheet figures from a whole sign-off run
+# ---------------------------------------------------------------------------
+# Run after make test. DATASHEET_RUN names the run in the generated table.
+
+DATASHEET_RUN ?= make test in this checkout
+
+datasheet-tables:
+	$(PYTHON) -m fumtrim.datasheet --run "$(DATASHEET_RUN)" \
+	  --config signoff/comparator.toml build/signoff/comparator/spec/values.csv \
+	  --config signoff/core.toml build/signoff/core/spec/values.csv doc/datasheet_figures.rst
 
 # ---------------------------------------------------------------------------
 # Datasheet plots
