@@ -166,8 +166,15 @@ not, each with the commands that made it.
 
 | Command | Record |
 |---|---|
-| `make offset-map` | `doc/offset_map.rst`: offset at code 16, the summing stage's gain and its sources' margin over 0.1 V to VDD - 0.1 V, 1.62 to 1.98 V and -40 to 85 C at the four corners. The committed record was made on the schematic core before the DAC line and the drawn core were merged, and a rerun on this version was stopped unfinished; the CI rows give this version's figures at 1.62 and 1.98 V, -40 and 85 C |
+| `make offset-map` | `doc/offset_map.rst` and `doc/offset_map.csv`: offset at code 16, the summing stage's gain and its sources' margin over 0.1 V to VDD - 0.1 V, 1.62 to 1.98 V and -40 to 85 C at the four corners, on the extracted core. Every point is within the bisection's 7.8 uV, the least gain is 2646 and the least margin 65.0 mV |
 | `make long-record` | `doc/long_record.rst`: offset before trim over 200 samples and after trim over 100, at tt, ss_cold and ff_hot. Not committed yet: its first run was stopped unfinished |
 | `make crossings` | `doc/crossings_record.rst`: the shortest bench of each block at the crossings of the ranges (slow and cold at 1.98 V, fast and cold, fast and hot at 1.62 V, sf and fs, the passives' opposite corners), a 0.2 us PD pulse, and the trim step at sf and fs |
+
+The production trim procedure is `doc/trim_procedure.rst`. The
+datasheet's plots are in `doc/plots/`, where `doc/plots/README.rst` names
+the run behind each one. `make plots` draws every PNG again from the
+committed tables with matplotlib, and `make wakeup-wave`, `make
+overdrive-delay` and `make trim-offsets` renew the tables by simulation,
+outside CI.
 
 A whole run of `.ci/run` on a fresh clone of this version took 1450 s on 8 cores, while the crossings record ran beside it at the lowest priority (the final CI run of this version, which prints its own time). A two-core run, `SIGNOFF_FLAGS="-j 2" taskset -c 0,1 bash .ci/run`, took 1709 s on the previous version and was not repeated on this one.
