@@ -12,6 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 from fumtrim import plot_data, waves  # noqa: E402
@@ -31,6 +32,12 @@ DPI = 100
 # ---------------------------------------------------------------------------
 # Shared
 # ---------------------------------------------------------------------------
+
+def corner_order(names):
+    """Locked corners first in their usual order, any others after them."""
+    known = [name for name in CORNER_COLOURS if name in names]
+    return known + [name for name in names if name not in CORNER_COLOURS]
+
 
 def colour(corner, seen):
     if corner in CORNER_COLOURS:
@@ -145,7 +152,8 @@ def overdrive(source, target, title="Delay against overdrive, 0.9 V common mode"
     rows = plot_data.read_table(source, plot_data.OVERDRIVE_COLUMNS, text_columns=("corner",),
                                 optional=plot_data.FIT_COLUMNS)
     fitted = plot_data.FIT_COLUMNS[0] in rows[0]
-    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    corners = corner_order(list(dict.fromkeys(row["corner"] for row in rows)))
+    ticks = sorted({row["overdrive_mv"] for row in rows})
 
     figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.8), sharey=True)
     for axis, edge in zip(axes, ("rise", "fall")):
@@ -160,6 +168,8 @@ def overdrive(source, target, title="Delay against overdrive, 0.9 V common mode"
                 span = np.geomspace(overdrives.min(), overdrives.max(), 60)
                 axis.plot(span, t0 + q / span, "-", color=shade, linewidth=0.9)
         axis.set_xscale("log")
+        axis.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+        axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
         axis.set_title("Rising OUT" if edge == "rise" else "Falling OUT", fontsize=10)
         axis.set_xlabel("Overdrive (mV)")
         axis.grid(alpha=0.3, which="both")
