@@ -17,7 +17,7 @@ FLOW_RUN  ?= build/flow
 export TMPDIR ?= /tmp
 
 .PHONY: all cosim tables gds plot sizing typical offset-map flow test pytest logic-bench logic-reset signoff long-record crossings \
-        datasheet-tables plots wakeup-wave overdrive-delay trim-offsets clean
+        datasheet-tables plots wakeup-wave overdrive-delay trim-offsets source-impedance clean
 
 all: cosim tables gds typical
 
@@ -199,6 +199,15 @@ trim-offsets: cosim gds
 	-$(TRIM_SIM) -j $(PLOT_JOBS) --out $(PLOT_RUNS)/trim
 	$(PYTHON) -m fumtrim.plot_data trim $(PLOT_RUNS)/trim/spec/values.csv \
 	  --csv doc/plots/trim_offsets.csv --command "$(TRIM_SIM)"
+
+# Trim through a high source impedance, with the input capacitance at each
+# process at the trim condition. The trim procedure quotes both.
+SOURCE_SIM := $(SIGNOFF) sim signoff/records/plots.toml trim_source --corner tt --samples 20 --at rsource=1e3,1e7,1e8
+CAP_SIM    := $(SIGNOFF) sim signoff/records/plots.toml input_cap --corner tt,ss_cold,ff_hot --at vdd=1.8 --at temp=27 --samples 0
+
+source-impedance: cosim gds
+	$(CAP_SIM) --out $(PLOT_RUNS)/input_cap
+	$(SOURCE_SIM) -j $(PLOT_JOBS) --out $(PLOT_RUNS)/trim_source
 
 clean:
 	rm -rf build

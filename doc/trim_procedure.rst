@@ -19,7 +19,7 @@ Quantity          Value
 VDD               1.8 V
 Temperature       27 C
 INP, INN          shorted together at 0.9 V
-Source impedance  1 kOhm on each input, 1 MOhm at most (section 1.1)
+Source impedance  1 kOhm on each input, 10 MOhm at most (section 1.1)
 IBIAS             1 uA, sunk by the macro
 PD                low from at least 5 us before start rises (section 2)
 clk               5 kHz
@@ -28,13 +28,29 @@ clk               5 kHz
 1.1 Source impedance
 ~~~~~~~~~~~~~~~~~~~~
 
-Every testbench drives INP and INN through 1 kOhm each. The trim testbench
-was also run with 1 MOhm on each input, 20 mismatch samples at tt on the
-extracted core. Every sample ended on the same code as with 1 kOhm, and its
-trimmed offsets at all three common modes were equal to the printed
-0.1 uV. The SKY130 models have gate current switched off (igcmod and igbmod
-are 0), so the run shows the input settling and coupling during the search
-but not gate leakage. Source impedances above 1 MOhm have not been shown.
+Every testbench drives INP and INN through 1 kOhm each. The inputs draw
+no DC current in the kit's models, so a source impedance acts only through
+the settling of the inputs against their own capacitance during each
+trial. The trim testbench was run again with 10 MOhm and 100 MOhm on each
+input, with the results in the table below (20 mismatch samples at tt,
+``make source-impedance``).
+
+=============  ======================  ====================  ===================
+Source         Codes against 1 kOhm    Offset after trim     Largest offset over
+                                       at 0.9 V              three common modes
+=============  ======================  ====================  ===================
+1 kOhm         (reference)             0.01 to 0.35 mV       0.15 to 1.31 mV
+10 MOhm        all 20 equal            0.01 to 0.35 mV       0.15 to 1.31 mV
+100 MOhm       7 of 20 one code away   0.01 to 0.75 mV       0.15 to 1.95 mV
+=============  ======================  ====================  ===================
+
+Each input presents 0.59 pF to 0.76 pF at 100 kHz and 0.68 pF to 0.70 pF
+at 1 MHz at the trim condition (tt, ss and ff), so 10 MOhm gives a time
+constant near 7 us against the 200 us that each trial is given. The
+tester's own capacitance at the pins adds to the macro's, so the source
+impedance times the whole capacitance on each pin must stay within 7 us.
+The SKY130 models have gate current switched off (igcmod and igbmod are
+0), so gate leakage is not covered by these runs.
 
 2 Power-up and wake-up
 ----------------------
@@ -105,8 +121,10 @@ OUT is sampled one period (200 us) later, and the bit is decided at the
 edge after the synchroniser's second flop holds that answer. A bit is
 cleared when OUT was high at its sample and kept when OUT was low. done
 rises 17 clock periods (3.4 ms) after edge 1, which is 3.4 ms to 3.6 ms
-after start rises. A tester that does not watch done reads the code no
-earlier than 3.6 ms after start rises.
+after start rises. A start that changes close to a clock edge can be
+missed by the first synchroniser flop at that edge, which delays the
+search by one period. A tester that does not watch done therefore reads
+the code no earlier than 3.8 ms after start rises.
 
 While search is high the DAC adds half a step to the correction, so the
 search ends on the code nearest zero offset instead of truncating. TRIM4..
@@ -146,7 +164,10 @@ INP - INN      OUT
 =============  ============
 
 A part that passes both has a trimmed offset within the specification's
-1.5 mV at the trim condition.
+1.5 mV at the trim condition. The overdrive bench's fit puts the delay at
+1 mV overdrive, which a part trimmed to 0.5 mV sees in the check, near
+11 us at tt and at most 15.3 us at any corner. That is well within the
+clock period, although 1 mV lies below the fit's range of 2 mV to 50 mV.
 
 6 Rejects
 ---------
@@ -156,7 +177,7 @@ A part is rejected on any of the conditions in the table below.
 =================================  ==========================================================
 Condition                          Meaning
 =================================  ==========================================================
-done still low 3.6 ms after start  the state machine, its clock or its reset failed
+done still low 3.8 ms after start  the state machine, its clock or its reset failed
 code 0 or 31                       raw offset past the DAC's range of about -12 mV to
                                    +11.25 mV at the trim condition
 OUT wrong in the check             trimmed offset above 1.5 mV
@@ -172,7 +193,7 @@ of 10 mV either side ends on a code from 3 to 29.
 
 The trim testbench runs the procedure of section 3 on the extracted core,
 with its inputs through 1 kOhm. Its results over 20 mismatch samples at tt
-are given in the table below.
+(``make trim-offsets``) are given in the table below.
 
 =========================================  ===================
 Figure                                     Result

@@ -175,6 +175,9 @@ datasheet's plots are in `doc/plots/`, where `doc/plots/README.rst` names
 the run behind each one. `make plots` draws every PNG again from the
 committed tables with matplotlib, and `make wakeup-wave`, `make
 overdrive-delay` and `make trim-offsets` renew the tables by simulation,
-outside CI.
+outside CI. `make source-impedance` runs the trim search through 1 kOhm,
+10 MOhm and 100 MOhm on each input and measures the input capacitance,
+for the procedure's limit on the tester's source impedance (about 15
+minutes on two cores).
 
 A whole run of `.ci/run` on a fresh clone of this version took 1450 s on 8 cores, while the crossings record ran beside it at the lowest priority (the final CI run of this version, which prints its own time). A two-core run, `SIGNOFF_FLAGS="-j 2" taskset -c 0,1 bash .ci/run`, took 1709 s on the previous version and was not repeated on this one.
