@@ -24,7 +24,7 @@ DRAW_SEED = 20261225
 BLOCK_SEEDS = range(101, 121)
 
 DECK = """\
-* yield_block.sp  Trip points at codes 15, 16 and 17, trim condition
+* yield_block.sp  Trip points at codes 0, 16, 17 and 31, trim condition
 .include {header}
 .include {netlist}
 .include {root}/cells/comparator.spice
@@ -67,7 +67,7 @@ set half = {half}
 .end
 """
 
-POINTS = (("code16", 16, 0), ("code15", 15, 0), ("code17", 17, 0))
+POINTS = (("code16", 16, 0), ("code17", 17, 0), ("code0", 0, 0), ("code31", 31, 0))
 SEED_LINE = re.compile(r"^\.option\s+seed\s*=\s*\d+\s*$", re.IGNORECASE | re.MULTILINE)
 SWITCH_LINE = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\d+\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -85,9 +85,11 @@ def seeded_header(header, seed):
 
 
 def trips_deck(header, netlist, root):
-    near = dict(centre="$trip_code16", reach=3e-3, halvings=9)
+    # the range ends lie 16 steps out, where the step's spread moves them by about 2 mV
+    far = dict(centre="$trip_code16", reach=5e-3, halvings=10)
     text = blocks.trip("code16", 0.9, 16, reach=20e-3, halvings=12)
-    text += blocks.trip("code15", 0.9, 15, **near) + blocks.trip("code17", 0.9, 17, **near)
+    text += blocks.trip("code17", 0.9, 17, centre="$trip_code16", reach=3e-3, halvings=9)
+    text += blocks.trip("code0", 0.9, 0, **far) + blocks.trip("code31", 0.9, 31, **far)
     return DECK.format(header=header, netlist=netlist, root=root, supply=TRIM_SUPPLY, temp=TRIM_TEMP,
                        half=TRIM_SUPPLY / 2, trips=text)
 
@@ -114,21 +116,20 @@ def run(deck, folder, name):
 # ---------------------------------------------------------------------------
 # Population from the blocks
 # ---------------------------------------------------------------------------
-# A step is 31 units' worth of current, so its spread holds the units' own
-# share, sigma_unit / sqrt(31), which the draws add back bit by bit. The MSB
-# transition compares 16 units with 15, so its DNL has a sigma of
-# sqrt(31) sigma_unit.
+# The mean step is the whole range over 31 steps, so it carries the
+# reference's error and a 1 / sqrt(31) share of the units'. Bit 0 is one
+# unit, so its weight over the mean step gives the units' own sigma.
 
 
 def population(blocks_found, noise_rms):
     raw = np.array([trips["code16"] for trips in blocks_found])
-    step = np.array([(trips["code15"] - trips["code17"]) / 2 for trips in blocks_found])
-    dnl = np.array([(trips["code15"] - trips["code16"]) / s - 1 for trips, s in zip(blocks_found, step)])
+    step = np.array([(trips["code0"] - trips["code31"]) / model.CODE_MAX for trips in blocks_found])
+    unit = np.array([(trips["code16"] - trips["code17"]) / s for trips, s in zip(blocks_found, step)])
     if raw.size < 3:
         raise ValueError(f"{raw.size} block simulations are too few for a sigma")
-    if np.any(step <= 0):
-        raise ValueError("a block simulation gave a step that does not lower the trip point")
-    unit_sigma = float(np.std(dnl, ddof=1)) / math.sqrt(model.CODE_MAX)
+    if np.any(step <= 0) or np.any(unit <= 0):
+        raise ValueError("a block simulation gave a code that does not lower the trip point")
+    unit_sigma = float(np.std(unit, ddof=1))
     step_sigma = float(np.std(step, ddof=1) / np.mean(step))
     reference_sigma = math.sqrt(max(step_sigma**2 - unit_sigma**2 / model.CODE_MAX, 0.0))
     return model.Population(raw_mean=float(np.mean(raw)), raw_sigma=float(np.std(raw, ddof=1)),
