@@ -5,6 +5,36 @@ import re
 
 LSB_GUESS = 0.75e-3
 
+# Supplies, bias mirror and inputs of the benches that bisect a trip point.
+FIXTURE = """\
+* supplies
+VDD     vdd   0  {supply}
+VBENCH  vdd_b 0  {supply}
+
+* reference mirror
+IREF    pref  0  1u
+XMB1    pref  pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2    ibias pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* inputs through 1 kOhm
+VCM     inn_s 0      0.9
+VID     inp_s inn_s  0
+RIP     inp_s inp    1k
+RIN     inn_s inn    1k
+VPD     pd    0      0
+"""
+
+DUT = """\
+XDUT vdd 0 inp inn ibias pd trim4 trim3 trim2 trim1 trim0 search out comparator
+XL1  out 0 0 vdd_b vdd_b load1 sky130_fd_sc_hd__inv_1
+XL2  out 0 0 vdd_b vdd_b load2 sky130_fd_sc_hd__inv_1
+"""
+
+
+def fixture(supply):
+    return FIXTURE.format(supply=supply)
+
+
 # Each op starts a new plot and drops the vectors of the last one, so every
 # value that outlives an op is kept in a variable. The window is centred on
 # the trip point that the nominal step predicts from the code-16 one.

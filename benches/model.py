@@ -23,22 +23,7 @@ DECK = """\
 .include {root}/cells/comparator.spice
 .param supply={search_supply}
 
-* supplies
-VDD     vdd   0  {{supply}}
-VBENCH  vdd_b 0  {{supply}}
-
-* reference mirror
-IREF    pref  0  1u
-XMB1    pref  pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2    ibias pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* inputs through 1 kOhm
-VCM     inn_s 0      0.9
-VID     inp_s inn_s  0
-RIP     inp_s inp    1k
-RIN     inn_s inn    1k
-VPD     pd    0      0
-
+{fixture}
 * 5 kHz clock, reset across the first edge, start at 260 us
 VCLK    clk   0  pulse(0 {{supply}} 100u 10n 10n 100u 200u)
 VRST    rst_n 0  pwl(0 0 250u 0 250.01u {{supply}})
@@ -64,10 +49,7 @@ VT1     trim1  trim1_a   0
 VT0     trim0  trim0_a   0
 VSE     search search_a  0
 
-XDUT vdd 0 inp inn ibias pd trim4 trim3 trim2 trim1 trim0 search out comparator
-XL1  out 0 0 vdd_b vdd_b load1 sky130_fd_sc_hd__inv_1
-XL2  out 0 0 vdd_b vdd_b load2 sky130_fd_sc_hd__inv_1
-
+{dut}
 .control
 option numdgt=9
 
@@ -193,7 +175,7 @@ def main():
         sys.exit(f"the model bench runs at {SEARCH_TEMP} C, the trim condition's temperature")
 
     points, trips_text = plan()
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+    deck = DECK.format(fixture=blocks.fixture("{supply}"), dut=blocks.DUT, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
                        search_supply=SEARCH_SUPPLY, search_temp=SEARCH_TEMP, vdd=vdd, half=vdd / 2,
                        stop=READ_AT + 50e-6, read_at=READ_AT, trips=trips_text)
     (run / "model.sp").write_text(deck)

@@ -29,22 +29,7 @@ DECK = """\
 .include {netlist}
 .include {root}/cells/comparator.spice
 
-* supplies
-VDD     vdd   0  {supply}
-VBENCH  vdd_b 0  {supply}
-
-* reference mirror
-IREF    pref  0  1u
-XMB1    pref  pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2    ibias pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* inputs through 1 kOhm
-VCM     inn_s 0      0.9
-VID     inp_s inn_s  0
-RIP     inp_s inp    1k
-RIN     inn_s inn    1k
-VPD     pd    0      0
-
+{fixture}
 * code and SEARCH from bench sources
 VT4     trim4  0  0
 VT3     trim3  0  0
@@ -53,10 +38,7 @@ VT1     trim1  0  0
 VT0     trim0  0  0
 VSE     search 0  0
 
-XDUT vdd 0 inp inn ibias pd trim4 trim3 trim2 trim1 trim0 search out comparator
-XL1  out 0 0 vdd_b vdd_b load1 sky130_fd_sc_hd__inv_1
-XL2  out 0 0 vdd_b vdd_b load2 sky130_fd_sc_hd__inv_1
-
+{dut}
 .control
 option numdgt=9
 option temp={temp}
@@ -90,7 +72,8 @@ def trips_deck(header, netlist, root):
     text = blocks.trip("code16", 0.9, 16, reach=20e-3, halvings=12)
     text += blocks.trip("code17", 0.9, 17, centre="$trip_code16", reach=3e-3, halvings=9)
     text += blocks.trip("code0", 0.9, 0, **far) + blocks.trip("code31", 0.9, 31, **far)
-    return DECK.format(header=header, netlist=netlist, root=root, supply=TRIM_SUPPLY, temp=TRIM_TEMP,
+    return DECK.format(fixture=blocks.fixture(TRIM_SUPPLY), dut=blocks.DUT, header=header, netlist=netlist,
+                       root=root, supply=TRIM_SUPPLY, temp=TRIM_TEMP,
                        half=TRIM_SUPPLY / 2, trips=text)
 
 

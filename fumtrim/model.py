@@ -10,6 +10,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from fumtrim import overdrive
+
 BITS = 5
 CODE_MID = 16
 CODE_MAX = 31
@@ -196,19 +198,10 @@ class Delay:
 
     @classmethod
     def fit(cls, overdrives, delays):
-        overdrives = np.asarray(overdrives, dtype=float)
-        delays = np.asarray(delays, dtype=float)
-        if overdrives.size < 2 or overdrives.shape != delays.shape:
-            raise ValueError("a delay fit needs two or more overdrives and one delay each")
-        if np.any(overdrives <= 0) or not np.all(np.isfinite(delays)):
-            raise ValueError("overdrives must be positive and delays finite")
-        q, t0 = np.polyfit(1 / overdrives, delays, 1)
-        return cls(float(t0), float(q))
+        """Fit to the overdrive bench's delays, weighted for relative error."""
+        found = overdrive.fit_delay(overdrives, delays)
+        return cls(found.t0, found.q)
 
-
-def noise_bandwidth(pole_hz):
-    """Noise bandwidth of a single dominant pole."""
-    return math.pi / 2 * pole_hz
 
 # ---------------------------------------------------------------------------
 # Population of parts

@@ -1,0 +1,539 @@
+fumtrim trimmed rail-to-rail comparator
+=======================================
+
+SKY130, nfet_01v8 and pfet_01v8 only. 1.62 V to 1.98 V, -40 C to 85 C.
+
+1 Description
+-------------
+
+fumtrim is a continuous-time comparator hard macro for the analog
+peripherals of a low-power microcontroller. Its inputs work from 0.1 V to
+VDD - 0.1 V, it draws 5.3 uA including its 1 uA bias, and its offset is
+trimmed once in production, at 0.9 V common mode, 1.8 V and 27 C, to within
+1.5 mV by a 5-bit SAR state machine and an offset-binary current DAC.
+
+One tail current feeds a PMOS input pair and is handed to an NMOS pair by a
+current switch as the common mode rises. The switch's gate sits one PMOS
+diode below VDD, so the 50/50 point tracks the PMOS pair and lies at the
+trim common mode (0.895 V at tt). Trimming there nulls the mean of the two
+pairs' offsets and the summing stage's offset together. Both pairs fold
+into a folded-cascode summing stage whose output OUTS is compared with the
+mirror's diode X by a small pair and driven rail to rail. The trim DAC
+sinks binary-weighted unit currents from either summing node. Its unit
+current is a fixed share of the tail, so the step in volts follows process
+and supply.
+
+Every figure below names its source: the extracted core with the other
+blocks on schematic ("extracted core"), the schematic alone, the
+error-and-noise model, or the RTL and routed logic. It also names the run
+that made it. Figures said to be from CI come from ``.ci/run`` on a fresh
+clone, whose tables are written into section 5 by ``make
+datasheet-tables``.
+
+2 Block diagram
+---------------
+
+The macro contains the blocks below. The core is drawn as one
+common-centroid block; the other blocks are hand-written schematics.
+
+::
+
+            IBIAS  PD
+              |    |
+          +---v----v---+   NB VBP VBT VCP VCN VREF PDB
+          |  cmp_bias  |------------------------------------+
+          +------------+                                    |
+   INP -+  +---------------------------+  FA FB   +---------v-+  OUTS X  +---------+
+   INN -+->| cmp_core (drawn)          |--------->| cmp_fold  |--------->| cmp_out |--> OUT
+           |  input pairs, tail, switch|  GA GB   +-----------+          +----^----+
+ TRIM4..0->|  trim DAC and reference   |                                      | HOLD
+ SEARCH -->+------^--------------^-----+    +--------------+  PA FS    +------+-------+
+                  | DL DR        | RUN      | cmp_dacservo |<----------| cmp_dacstart |
+                  +--------------+----------+--------------+           +--------------+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 60
+
+   * - Block
+     - Function
+   * - cmp_bias
+     - Mirrors every current from IBIAS, cuts every branch in power-down.
+   * - cmp_core
+     - PMOS and NMOS input pairs with one switched tail, the trim DAC's 31
+       bit units, fixed and search units, its 10 reference units and their
+       feed and diode switch, the steering switches and bit inverters.
+   * - cmp_fold
+     - Folded-cascode summing stage with the NMOS mirror and output OUTS.
+   * - cmp_out
+     - First stage comparing OUTS with X, OUTS held at X during wake-up,
+       output inverter driving OUT.
+   * - cmp_dacstart
+     - Timers of the DAC line's fast start after power-down (PA, FS, RUN,
+       HOLD).
+   * - cmp_dacservo
+     - Replica stack and follower servo that bring the DAC gate line DL to
+       its level after power-down.
+   * - trim_sar
+     - 5-bit SAR trim state machine (rtl/trim_sar.sv), in the
+       microcontroller's logic.
+
+3 Ports
+-------
+
+The top subcircuit ``comparator`` has the ports below, in this order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 60
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V
+   * - INP, INN
+     - input
+     - 0.1 V to VDD - 0.1 V
+   * - IBIAS
+     - input
+     - 1 uA bias current, sunk by the macro
+   * - PD
+     - input
+     - power-down, active high. OUT is low and every branch is off.
+   * - TRIM4 .. TRIM0
+     - input
+     - offset-binary trim code, 16 gives no correction
+   * - SEARCH
+     - input
+     - high only during the trim search, adds half a step
+   * - OUT
+     - output
+     - high when INP is above INN, drives two sky130_fd_sc_hd inv_1 loads
+
+The trim state machine has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 60
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 5 kHz trim clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - a rising edge starts a search. It passes a two-flop synchroniser.
+   * - cmp
+     - input
+     - the comparator's OUT. It passes a two-flop synchroniser.
+   * - search
+     - output
+     - to SEARCH, high during the search
+   * - done
+     - output
+     - high once the code is found, until the next start
+   * - code[4:0]
+     - output
+     - to TRIM4 .. TRIM0
+
+4 Operating conditions
+----------------------
+
+The macro is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Parameter
+     - Min
+     - Max
+   * - Supply VDD
+     - 1.62 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 85 C
+   * - Input voltage, INP and INN
+     - 0.1 V
+     - VDD - 0.1 V
+   * - Bias current IBIAS
+     - 1 uA
+     - 1 uA
+   * - Load on OUT
+     - --
+     - two inv_1
+
+The benches drive INP and INN through 1 kOhm with 10 ns edges and feed
+IBIAS from a PMOS mirror. PD must be held high while VDD ramps up. The DAC
+line's fast start runs at a power-up with PD low only when the supply ramp
+ends within its timers (tested with a 2 us ramp, see section 7).
+
+The process corners are named as below. Each is simulated with the kit's
+models of that process, and the rows with mismatch use 20 fixed-seed
+samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 30
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+5 Electrical characteristics
+----------------------------
+
+The tables below hold every row of the sign-off at each corner, as the
+least and greatest value over the row's conditions and samples. The
+comparator's rows simulate the core extracted from its layout with the
+other blocks on schematic. The core's own rows simulate the extracted core
+alone.
+
+.. include:: datasheet_figures.rst
+
+Typical values at tt, 1.8 V and 27 C, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 48
+
+   * - Parameter
+     - Typical
+     - Source and run
+   * - Quiescent current, OUT high / low, with IBIAS
+     - 5.06 / 5.34 uA
+     - extracted core, CI row quiescent_current
+   * - Delay at 10 mV overdrive, rising / falling
+     - 1.18 / 1.80 us
+     - extracted core, CI row delay
+   * - Offset before trim at 0.9 V, sigma of 20 samples
+     - 1.24 mV
+     - extracted core, model bench in CI (raw offset at code 16)
+   * - Offset after trim at the trim condition, worst of 20 samples
+     - 0.35 mV
+     - extracted core, CI row offset_trimmed
+   * - Input noise over the summing output's noise bandwidth
+     - 24.5 uV rms
+     - extracted core, CI row input_noise (estimate from .noise)
+
+6 Trim
+------
+
+Bit k of the code steers 2^k units from summing node B to node A, and one
+fixed unit always sinks from B, so the correction is (2 code - 32) unit
+currents and code 16 gives none. A higher code lowers the trip point. While
+SEARCH is high, one more unit raises the trip point by half a step, so the
+search ends on the code nearest zero residual. The range at the trim
+condition is about -12 mV to +11.25 mV.
+
+The state machine tries 16 first. Each trial code is applied at a clock
+edge, and the synchronised answer is read two edges later, so each bit
+takes three cycles of the 5 kHz clock and a search 17 cycles (3.4 ms). A
+bit is kept when OUT is low, that is, when the correction is still short of
+the offset. The production procedure is given in the trim procedure
+document.
+
+The trim step is taken from the trip points at codes 15 and 17, so it
+includes the DAC's matching at its MSB transition. Its figures are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Source and run
+   * - Step without mismatch, tt / ss / ff
+     - 0.745 / 0.762 / 0.730 mV
+     - extracted core, ``signoff sim signoff/core.toml dac_step --corner
+       tt,ss_cold,ff_hot --samples 0 --at vdd=1.8 --at temp=27``
+   * - Step over 20 samples, tt
+     - 0.656 to 0.839 mV
+     - extracted core, CI row trim_step
+   * - Mean step over all 31 units, sigma
+     - 2.1 %
+     - model bench, 20 samples at tt (``signoff sim
+       signoff/comparator.toml model --corner tt``)
+   * - Bit 0 weight, sigma
+     - 2.3 % of a step
+     - same run
+   * - Step at -40 C / 85 C relative to 27 C, tt
+     - 0.707 / 1.289
+     - model bench at tt, no mismatch
+   * - Same, ss / ff at 1.8 V
+     - 0.721 / 1.288, 0.698 / 1.284
+     - ``signoff sim signoff/comparator.toml model --corner
+       ss_cold,ff_hot --samples 0 --at temp=27 --at vdd=1.8``
+
+The step at the MSB transition spreads by 6.9 % sigma over 60 samples at
+three corners, because it compares 16 units with 14. Three of 40 samples
+at ss_cold and ff_hot fall outside 0.65 to 0.85 mV (section 10).
+
+The step drifts with temperature by about -29 % at -40 C and +29 % at 85 C,
+because the unit current follows IBIAS while the pairs' gm falls with
+temperature. A part trimmed 5 codes from 16 therefore moves by about 1.1 mV
+at either temperature end. The trimmed offset at every corner and common
+mode stays within 1.85 mV (CI row offset_trimmed_corners).
+
+7 Power-down and wake-up
+------------------------
+
+With PD high every branch is off, OUTS is pulled to VSS and the first
+stage's output to VDD, so OUT is low and no node floats. When PD falls, the
+bias lines charge, the DAC line's fast start brings DL to its level
+(phase A from a replica stack, then a follower servo on the reference
+units), and OUTS is held at X by a transmission gate until the tail has
+settled (HOLD).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 40
+
+   * - Figure
+     - Value
+     - Source and run
+   * - Wake-up to a valid decision at 20 mV, ss_cold
+     - 3.71 us
+     - extracted core, CI row wakeup
+   * - Wake-up at 5 mV, codes 0 and 31, 20 samples at tt and ss_cold
+     - 4.33 us worst
+     - extracted core, CI row wakeup_trimmed
+   * - DL within its own final level, 5 us after PD falls
+     - 2.16 mV worst
+     - extracted core, CI row dac_line_settled
+   * - Phase margin of the DAC line servo
+     - 57.4 degrees worst (ss_cold)
+     - extracted core, CI row servo_stability
+   * - DL after a 0.2 us PD pulse
+     - 0.74 mV worst
+     - crossings record
+   * - DL after a 2 us supply ramp with PD low, tt / ss_cold
+     - 0.06 / 2.2 mV
+     - powerup bench
+
+.. figure:: plots/wakeup_wave.png
+   :width: 80 %
+
+   PD, the DAC gate line DL and OUT after PD falls at ss_cold (run named
+   in the plots' index).
+
+8 Error-and-noise model
+-----------------------
+
+The model (fumtrim/model.py) gives the trip point of a part at any code as
+its raw offset at code 16 less the sum of its bits' weights, each taken as
+the trip point's shift from code 16 in a block simulation of that part.
+Away from the trim condition the raw offset is each pair's offset weighted
+by its share of the tail, plus the summing stage's term, and the weights
+scale as gm at 0.9 V over gm at the common mode. The step's drift with
+temperature is taken from block simulations at each corner. The delay is
+t0 + q / Vod, fitted to the overdrive bench.
+
+The model bench runs, for each sample and in one ngspice session, the live
+search on the transistors and the block simulations that give the model
+its parameters, and compares the model's trimmed offset with the
+transistors' at the code that the transistors chose.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 20 36
+
+   * - Figure
+     - Value
+     - Source and run
+   * - Model against transistors after trim
+     - 0.155 mV worst (limit 0.4)
+     - model bench, 20 samples at tt, CI row model_agreement
+   * - Codes chosen by the transistors / by the model
+     - 13 to 20 / 13 to 20
+     - same run
+   * - Trim yield to 1.5 mV
+     - 100 % of 1000 draws
+     - yield bench, CI row trim_yield
+   * - Residual after trim, sigma / worst
+     - 0.224 / 0.591 mV
+     - same run
+   * - Raw offset, mean / sigma
+     - 0.29 / 1.16 mV
+     - 20 block simulations of seeds 101 to 120 in the yield bench
+   * - Mean step over the whole range, mean / sigma
+     - 0.749 mV / 2.56 %
+     - same
+   * - Unit sigma, from bit 0's weight over the mean step
+     - 2.5 %
+     - same
+
+The model's worst disagreement comes from the pairs' large-signal
+compression. The MSB's weight is taken with the input about 12 mV from
+balance, where the pairs give about 1 % less current for a given input.
+
+Input noise is an estimate from .noise at the DC trip point, because
+ngspice has no periodic noise analysis. It is integrated over the summing
+output's own noise bandwidth, from 0.1 Hz, with only the kit's transistors
+making noise. Most of it is the fold's NMOS mirror (61 % of the power) and
+PMOS sources (20 %), mostly 1/f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 16 16
+
+   * - Corner
+     - Input noise (uV rms)
+     - Noise bandwidth (Hz)
+     - At 10 Hz (nV/rtHz)
+     - At 10 kHz (nV/rtHz)
+   * - tt
+     - 24.55
+     - 7489
+     - 1852
+     - 170.3
+   * - ss_cold
+     - 23.73
+     - 12497
+     - 1651
+     - 142.7
+   * - ss_hot
+     - 25.66
+     - 6643
+     - 1932
+     - 191.2
+   * - ff_hot
+     - 29.66
+     - 8314
+     - 2212
+     - 199.0
+
+The noise figures come from ``signoff sim signoff/comparator.toml noise
+--corner C`` at each corner, and the same deck gives the CI row
+input_noise.
+
+The delay against overdrive at tt, 0.9 V, from ``signoff sim
+signoff/comparator.toml overdrive --corner tt``, is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 12 12 12
+
+   * - Overdrive (mV)
+     - 2
+     - 5
+     - 10
+     - 20
+     - 50
+   * - Rising (us)
+     - 3.23
+     - 1.79
+     - 1.18
+     - 0.81
+     - 0.54
+   * - Falling (us)
+     - 5.24
+     - 2.87
+     - 1.80
+     - 1.13
+     - 0.63
+
+The fit gives t0 = 0.454 us and q = 6.17 mV us on the rising edge, and
+t0 = 0.471 us and q = 10.97 mV us on the falling edge, within 13.8 % of
+every point.
+
+9 Layout and area
+-----------------
+
+The core is drawn by layout/core.py with gdstk. The pairs are laid ABBA
+over BAAB with dummies at each row end, in their own guard rings. The DAC
+array places each bit's units symmetrically about its centre, with bit 0
+inside the ten reference units at the centre and a ring of dummies around
+it. Every port is labelled on metal in the top cell. The core passes Magic
+and KLayout DRC with no error and matches its schematic in netgen (CI,
+signoff/core.toml).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 20 36
+
+   * - Figure
+     - Value
+     - Source
+   * - Core area (bounding box)
+     - 23024 um2
+     - drawn layout, CI
+   * - Wiring capacitance of the core
+     - 1644 fF
+     - extraction, CI
+
+.. figure:: core_layout.png
+   :width: 80 %
+
+   The drawn core (``make plot``).
+
+The trim state machine goes through the kit's stock OpenROAD flow on
+sky130hd (``make flow``). It has 19 flip-flops and 130 cells after the
+flow, routes with no violation, and has 159997.4 ns of setup slack and
+0.154 ns of hold slack at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95)
+Liberty with a 5 % derate (CI rows logic_route, logic_setup_slack and
+logic_hold_slack).
+
+10 Known limits
+---------------
+
+The figures below miss a target, or are met only under a condition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Item
+     - Figure
+     - Status
+   * - Trim step at ss_cold and ff_hot, 20 samples each
+     - 0.642 to 0.858 mV, 3 of 40 outside 0.65 to 0.85 mV
+     - open. The unit cells set the spread at the MSB transition, and
+       larger units slowed the DAC line past its rows in three recorded
+       attempts.
+   * - Same at sf and fs
+     - 0.650 to 0.857 mV, 2 of 40 outside
+     - open, crossings record
+   * - Delay at 10 mV, stretch target 1.5 us
+     - 2.37 us, falling edge at ss_hot
+     - missed. The drawn core adds 56 to 78 fF on the summing nodes.
+   * - gm_total across the input range
+     - 20.4 % spread at tt, against 15 %
+     - not a row. The trimmed offset at every common mode is met.
+   * - Power-up with PD low
+     - DL 17.5 mV off after a 10 us ramp at tt
+     - PD must be high while VDD ramps.
+   * - Step drift with temperature
+     - -29 % at -40 C, +29 % at 85 C
+     - inside offset_trimmed_corners (1.85 mV of 5 mV)
