@@ -31,8 +31,32 @@ XL2  out 0 0 vdd_b vdd_b load2 sky130_fd_sc_hd__inv_1
 """
 
 
+# Trim search through d_cosim, bit order in rtl/trim_sar_cosim.sv.
+SEARCH_LOGIC = """\
+* 5 kHz clock, reset across the first edge, start at 260 us
+VCLK    clk   0  pulse(0 {supply} 100u 10n 10n 100u 200u)
+VRST    rst_n 0  pwl(0 0 250u 0 250.01u {supply})
+VSTART  start 0  pwl(0 0 260u 0 260.01u {supply})
+
+* trim state machine, bit order in rtl/trim_sar_cosim.sv
+Alogic_in  [clk rst_n start out] [clk_d rst_n_d start_d cmp_d] logic_in
+Asar       [clk_d rst_n_d start_d cmp_d]
++          [search_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d] trim_sar
+Alogic_out [search_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++          [search_a done trim4_a trim3_a trim2_a trim1_a trim0_a] logic_out
+.model logic_in  adc_bridge in_low={0.3*supply} in_high={0.7*supply}
+.model trim_sar  d_cosim simulation="{root}/build/cosim/trim_sar_cosim.so"
+.model logic_out dac_bridge out_low=0 out_high={supply} out_undef={supply/2}
++ t_rise=10n t_fall=10n
+"""
+
+
 def fixture(supply):
     return FIXTURE.format(supply=supply)
+
+
+def search_logic(root):
+    return SEARCH_LOGIC.replace("{root}", str(root))
 
 
 # Each op starts a new plot and drops the vectors of the last one, so every

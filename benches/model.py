@@ -24,22 +24,7 @@ DECK = """\
 .param supply={search_supply}
 
 {fixture}
-* 5 kHz clock, reset across the first edge, start at 260 us
-VCLK    clk   0  pulse(0 {{supply}} 100u 10n 10n 100u 200u)
-VRST    rst_n 0  pwl(0 0 250u 0 250.01u {{supply}})
-VSTART  start 0  pwl(0 0 260u 0 260.01u {{supply}})
-
-* trim state machine, bit order in rtl/trim_sar_cosim.sv
-Alogic_in  [clk rst_n start out] [clk_d rst_n_d start_d cmp_d] logic_in
-Asar       [clk_d rst_n_d start_d cmp_d]
-+          [search_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d] trim_sar
-Alogic_out [search_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+          [search_a done trim4_a trim3_a trim2_a trim1_a trim0_a] logic_out
-.model logic_in  adc_bridge in_low={{0.3*supply}} in_high={{0.7*supply}}
-.model trim_sar  d_cosim simulation="{root}/build/cosim/trim_sar_cosim.so"
-.model logic_out dac_bridge out_low=0 out_high={{supply}} out_undef={{supply/2}}
-+ t_rise=10n t_fall=10n
-
+{search_logic}
 * The cosim outputs fall to 0 at every later analysis, so these sources
 * hold each code of the block simulations once the search is over.
 VT4     trim4  trim4_a   0
@@ -175,7 +160,8 @@ def main():
         sys.exit(f"the model bench runs at {SEARCH_TEMP} C, the trim condition's temperature")
 
     points, trips_text = plan()
-    deck = DECK.format(fixture=blocks.fixture("{supply}"), dut=blocks.DUT, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+    deck = DECK.format(fixture=blocks.fixture("{supply}"), dut=blocks.DUT, search_logic=blocks.search_logic(root),
+                       header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
                        search_supply=SEARCH_SUPPLY, search_temp=SEARCH_TEMP, vdd=vdd, half=vdd / 2,
                        stop=READ_AT + 50e-6, read_at=READ_AT, trips=trips_text)
     (run / "model.sp").write_text(deck)
