@@ -5,6 +5,60 @@ import re
 
 LSB_GUESS = 0.75e-3
 
+# Supplies, bias mirror and inputs of the benches that bisect a trip point.
+FIXTURE = """\
+* supplies
+VDD     vdd   0  {supply}
+VBENCH  vdd_b 0  {supply}
+
+* reference mirror
+IREF    pref  0  1u
+XMB1    pref  pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2    ibias pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* inputs through 1 kOhm
+VCM     inn_s 0      0.9
+VID     inp_s inn_s  0
+RIP     inp_s inp    1k
+RIN     inn_s inn    1k
+VPD     pd    0      0
+"""
+
+DUT = """\
+XDUT vdd 0 inp inn ibias pd trim4 trim3 trim2 trim1 trim0 search out comparator
+XL1  out 0 0 vdd_b vdd_b load1 sky130_fd_sc_hd__inv_1
+XL2  out 0 0 vdd_b vdd_b load2 sky130_fd_sc_hd__inv_1
+"""
+
+
+# Trim search through d_cosim, bit order in rtl/trim_sar_cosim.sv.
+SEARCH_LOGIC = """\
+* 5 kHz clock, reset across the first edge, start at 260 us
+VCLK    clk   0  pulse(0 {supply} 100u 10n 10n 100u 200u)
+VRST    rst_n 0  pwl(0 0 250u 0 250.01u {supply})
+VSTART  start 0  pwl(0 0 260u 0 260.01u {supply})
+
+* trim state machine, bit order in rtl/trim_sar_cosim.sv
+Alogic_in  [clk rst_n start out] [clk_d rst_n_d start_d cmp_d] logic_in
+Asar       [clk_d rst_n_d start_d cmp_d]
++          [search_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d] trim_sar
+Alogic_out [search_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++          [search_a done trim4_a trim3_a trim2_a trim1_a trim0_a] logic_out
+.model logic_in  adc_bridge in_low={0.3*supply} in_high={0.7*supply}
+.model trim_sar  d_cosim simulation="{root}/build/cosim/trim_sar_cosim.so"
+.model logic_out dac_bridge out_low=0 out_high={supply} out_undef={supply/2}
++ t_rise=10n t_fall=10n
+"""
+
+
+def fixture(supply):
+    return FIXTURE.format(supply=supply)
+
+
+def search_logic(root):
+    return SEARCH_LOGIC.replace("{root}", str(root))
+
+
 # Each op starts a new plot and drops the vectors of the last one, so every
 # value that outlives an op is kept in a variable. The window is centred on
 # the trip point that the nominal step predicts from the code-16 one.

@@ -23,38 +23,8 @@ DECK = """\
 .include {root}/cells/comparator.spice
 .param supply={search_supply}
 
-* supplies
-VDD     vdd   0  {{supply}}
-VBENCH  vdd_b 0  {{supply}}
-
-* reference mirror
-IREF    pref  0  1u
-XMB1    pref  pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2    ibias pref  vdd_b vdd_b sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* inputs through 1 kOhm
-VCM     inn_s 0      0.9
-VID     inp_s inn_s  0
-RIP     inp_s inp    1k
-RIN     inn_s inn    1k
-VPD     pd    0      0
-
-* 5 kHz clock, reset across the first edge, start at 260 us
-VCLK    clk   0  pulse(0 {{supply}} 100u 10n 10n 100u 200u)
-VRST    rst_n 0  pwl(0 0 250u 0 250.01u {{supply}})
-VSTART  start 0  pwl(0 0 260u 0 260.01u {{supply}})
-
-* trim state machine, bit order in rtl/trim_sar_cosim.sv
-Alogic_in  [clk rst_n start out] [clk_d rst_n_d start_d cmp_d] logic_in
-Asar       [clk_d rst_n_d start_d cmp_d]
-+          [search_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d] trim_sar
-Alogic_out [search_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+          [search_a done trim4_a trim3_a trim2_a trim1_a trim0_a] logic_out
-.model logic_in  adc_bridge in_low={{0.3*supply}} in_high={{0.7*supply}}
-.model trim_sar  d_cosim simulation="{root}/build/cosim/trim_sar_cosim.so"
-.model logic_out dac_bridge out_low=0 out_high={{supply}} out_undef={{supply/2}}
-+ t_rise=10n t_fall=10n
-
+{fixture}
+{search_logic}
 * The cosim outputs fall to 0 at every later analysis, so these sources
 * hold each code of the block simulations once the search is over.
 VT4     trim4  trim4_a   0
@@ -64,10 +34,7 @@ VT1     trim1  trim1_a   0
 VT0     trim0  trim0_a   0
 VSE     search search_a  0
 
-XDUT vdd 0 inp inn ibias pd trim4 trim3 trim2 trim1 trim0 search out comparator
-XL1  out 0 0 vdd_b vdd_b load1 sky130_fd_sc_hd__inv_1
-XL2  out 0 0 vdd_b vdd_b load2 sky130_fd_sc_hd__inv_1
-
+{dut}
 .control
 option numdgt=9
 
@@ -193,7 +160,8 @@ def main():
         sys.exit(f"the model bench runs at {SEARCH_TEMP} C, the trim condition's temperature")
 
     points, trips_text = plan()
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+    deck = DECK.format(fixture=blocks.fixture("{supply}"), dut=blocks.DUT, search_logic=blocks.search_logic(root),
+                       header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
                        search_supply=SEARCH_SUPPLY, search_temp=SEARCH_TEMP, vdd=vdd, half=vdd / 2,
                        stop=READ_AT + 50e-6, read_at=READ_AT, trips=trips_text)
     (run / "model.sp").write_text(deck)
