@@ -164,8 +164,10 @@ datasheet-tables:
 # ---------------------------------------------------------------------------
 # Datasheet plots
 # ---------------------------------------------------------------------------
-# plots draws every PNG from the committed tables. Each table target runs
-# its simulation outside CI and names the command in the table's first line.
+# plots draws every PNG but the wake-up from the committed tables. Each
+# table target runs its simulation outside CI and names the command in the
+# table's first line. The wake-up waveform is never committed, so
+# wakeup-wave simulates it into build/ and draws its PNG itself.
 
 PLOT_RUNS     := build/plots
 PLOT_JOBS     ?= 2
@@ -175,8 +177,6 @@ TRIM_SIM      := $(SIGNOFF) sim signoff/comparator.toml trim --corner tt
 
 plots:
 	$(PYTHON) -m fumtrim.plots offset-map doc/offset_map.csv doc/plots/offset_map.png
-	$(PYTHON) -m fumtrim.plots wakeup doc/plots/wakeup_wave.csv doc/plots/wakeup_wave.png \
-	  --title "Wake-up at ss_cold, code 0, 5 mV above the trip point"
 	$(PYTHON) -m fumtrim.plots overdrive doc/plots/overdrive.csv doc/plots/overdrive.png
 	$(PYTHON) -m fumtrim.plots trim doc/plots/trim_offsets.csv doc/plots/trim_offsets.png
 
@@ -184,7 +184,9 @@ wakeup-wave: cosim gds
 	rm -rf $(PLOT_RUNS)/wakeup_wave
 	$(WAVE_SIM) --out $(PLOT_RUNS)/wakeup_wave
 	$(PYTHON) -m fumtrim.plot_data wave $(PLOT_RUNS)/wakeup_wave/spec/wakeup_wave/ss_cold/wakeup_wave.dat \
-	  --csv doc/plots/wakeup_wave.csv --command "$(WAVE_SIM)"
+	  --csv $(PLOT_RUNS)/wakeup_wave.csv --command "$(WAVE_SIM)"
+	$(PYTHON) -m fumtrim.plots wakeup $(PLOT_RUNS)/wakeup_wave.csv doc/plots/wakeup_wave.png \
+	  --title "Wake-up at ss_cold, code 0, 5 mV above the trip point"
 
 # A missed row makes signoff sim exit non-zero, and its values are still
 # plotted. A run that left no values fails in the table writer.

@@ -1,10 +1,12 @@
 Datasheet plots
 ===============
 
-Each plot is drawn by ``python3 -m fumtrim.plots`` from a committed table,
-and ``make plots`` draws them all again. Each table is written by its own
-make target, which runs the simulation below outside CI and puts that
-command in the table's first line. The circuit is the core extracted from
+Each plot is drawn by ``python3 -m fumtrim.plots`` from a table, and ``make
+plots`` draws all but the wake-up plot again from the committed tables.
+Each table is written by its own make target, which runs the simulation
+below outside CI and puts that command in the table's first line. The
+wake-up waveform is not committed: ``make wakeup-wave`` writes it into
+build/plots and draws its plot from there. The circuit is the core extracted from
 its layout with the other blocks on schematic.
 
 The table below names the data and the run behind each plot.
@@ -15,7 +17,7 @@ Plot              Data               Target                Command
 offset_map.png    ../offset_map.csv  make offset-map       ``signoff sim signoff/comparator.toml offset_map --corner
                                                            tt,ss_cold,ss_hot,ff_hot --at vdd=1.62,1.8,1.98 --at temp=-40,27,85
                                                            --samples 0``
-wakeup_wave.png   wakeup_wave.csv    make wakeup-wave      ``signoff sim signoff/records/plots.toml wakeup_wave --corner ss_cold
+wakeup_wave.png   build/plots/       make wakeup-wave      ``signoff sim signoff/records/plots.toml wakeup_wave --corner ss_cold
                                                            --samples 0``
 overdrive.png     overdrive.csv      make overdrive-delay  ``signoff sim signoff/comparator.toml overdrive --corner
                                                            tt,ss_cold,ss_hot,ff_hot --samples 0``
