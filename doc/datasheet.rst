@@ -170,9 +170,15 @@ The macro is specified over the conditions below.
    * - Load on OUT
      - --
      - two inv_1
+   * - Source impedance of each input during the trim search
+     - --
+     - 10 MOhm
 
 The benches drive INP and INN through 1 kOhm with 10 ns edges and feed
-IBIAS from a PMOS mirror. PD must be held high while VDD ramps up. The DAC
+IBIAS from a PMOS mirror. The input capacitance at the trim condition is
+0.59 to 0.76 pF at 100 kHz over tt, ss and ff (``make
+source-impedance``), and the search ends on the same code through 10 MOhm
+as through 1 kOhm in 20 samples at tt. PD must be held high while VDD ramps up. The DAC
 line's fast start runs at a power-up with PD low only when the supply ramp
 ends within its timers (tested with a 2 us ramp, see section 7).
 
@@ -246,6 +252,14 @@ Typical values at tt, 1.8 V and 27 C, are listed below.
      - 24.5 uV rms
      - extracted core, CI row input_noise (estimate from .noise)
 
+The offset at code 16 without mismatch over the input range, at each
+corner, supply and temperature, is plotted below (``make offset-map``).
+
+.. figure:: plots/offset_map.png
+   :width: 80 %
+
+   Offset at code 16 against common mode, without mismatch.
+
 6 Trim
 ------
 
@@ -260,8 +274,7 @@ The state machine tries 16 first. Each trial code is applied at a clock
 edge, and the synchronised answer is read two edges later, so each bit
 takes three cycles of the 5 kHz clock and a search 17 cycles (3.4 ms). A
 bit is kept when OUT is low, that is, when the correction is still short of
-the offset. The production procedure is given in the trim procedure
-document.
+the offset. The tester's sequence is given in the Production trim procedure.
 
 The trim step is taken from the trip points at codes 15 and 17, so it
 includes the DAC's matching at its MSB transition. Its figures are listed
@@ -299,6 +312,14 @@ below.
 The step at the MSB transition spreads by 6.9 % sigma over 60 samples at
 three corners, because it compares 16 units with 14. Three of 40 samples
 at ss_cold and ff_hot fall outside 0.65 to 0.85 mV (section 10).
+
+The trimmed offsets of 20 samples at tt, at 0.9 V and the largest of the
+three common modes, are plotted below (``make trim-offsets``).
+
+.. figure:: plots/trim_offsets.png
+   :width: 80 %
+
+   Offset after trim, 20 samples at tt.
 
 The step drifts with temperature by about -29 % at -40 C and +29 % at 85 C,
 because the unit current follows IBIAS while the pairs' gm falls with
@@ -345,8 +366,8 @@ settled (HOLD).
 .. figure:: plots/wakeup_wave.png
    :width: 80 %
 
-   PD, the DAC gate line DL and OUT after PD falls at ss_cold (run named
-   in the plots' index).
+   PD, the DAC gate line DL and OUT after PD falls at ss_cold, code 0,
+   5 mV above the trip point (``make wakeup-wave``).
 
 8 Error-and-noise model
 -----------------------
@@ -466,7 +487,13 @@ signoff/comparator.toml overdrive --corner tt``, is listed below.
 
 The fit gives t0 = 0.454 us and q = 6.17 mV us on the rising edge, and
 t0 = 0.471 us and q = 10.97 mV us on the falling edge, within 13.8 % of
-every point.
+every point. The delay at every corner is plotted below with its fit
+(``make overdrive-delay``).
+
+.. figure:: plots/overdrive.png
+   :width: 80 %
+
+   Delay against overdrive at 0.9 V, both edges, each corner.
 
 9 Layout and area
 -----------------
