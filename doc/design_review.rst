@@ -54,7 +54,8 @@ signoff/pending.
      - Icarus bench around the model (logic_bench row), which checks every
        trial and the final code over 12 mV either side of zero and 1 uV
        either side of each code boundary; planted fault
-       decision_one_trial_late, caught by function_typical.
+       decision_one_trial_late, aimed at offset_trimmed (the logic bench
+       also gave 83793 failures on a patched copy).
      - covered
    * - DR-4
      - Keeping a bit while the residual has not changed sign drives every
@@ -391,4 +392,15 @@ core was drawn. The cases below were found while building them. Status
      - None. The hold slack at the fast corner is 0.154 ns with a
        0.1 ns margin repaired into it, against paths of 200 us.
      - flow bench (logic_route, logic_setup_slack, logic_hold_slack)
+     - covered
+   * - M-6
+     - A DAC reference drawn with 9 units in place of 10, in both the
+       schematic and the layout, passes LVS and every function row but
+       raises the step by 11 %, to 0.828 mV at tt.
+     - serious
+     - Project row trim_step_process holds the step of a part without
+       mismatch within 8 % of 0.75 mV at every process corner, which the
+       plan asks for so that 16 steps reach past 10 mV.
+     - trim_step_process (core configuration); planted fault
+       reference_nine_units, whose step the model bench prints as step_mv.
      - covered
