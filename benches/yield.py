@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,10 @@ DRAW_SEED = 20261225
 # The model's sigmas come from mismatch draws of the project's own fixed
 # seeds, one ngspice session each, because one session keeps one draw.
 BLOCK_SEEDS = range(101, 121)
+
+# Two ngspice runs at a time, each in its own folder, so that this single
+# bench does not set the length of a whole sign-off run.
+WORKERS = 2
 
 DECK = """\
 * yield_block.sp  Trip points at codes 0, 16, 17 and 31, trim condition
@@ -130,13 +135,17 @@ def main():
     if (vdd, temp) != (TRIM_SUPPLY, TRIM_TEMP):
         sys.exit(f"the yield bench runs at the trim condition, {TRIM_SUPPLY} V and {TRIM_TEMP} C")
 
+    def block(seed):
+        seed_folder = folder / f"seed{seed}"
+        seed_folder.mkdir(exist_ok=True)
+        header = seed_folder / "header.spice"
+        header.write_text(seeded_header(base, seed))
+        text = run(trips_deck(header, netlist, root), seed_folder, "block")
+        return blocks.read_trips(text, POINTS, TRIM_SUPPLY)
+
     try:
-        found = []
-        for seed in BLOCK_SEEDS:
-            header = folder / f"header_seed{seed}.spice"
-            header.write_text(seeded_header(base, seed))
-            text = run(trips_deck(header, netlist, root), folder, f"block_seed{seed}")
-            found.append(blocks.read_trips(text, POINTS, TRIM_SUPPLY))
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            found = list(pool.map(block, BLOCK_SEEDS))
         run(noise_deck(os.environ["SIGNOFF_HEADER"], netlist, root), folder, "yield_noise")
         input_noise = noise.file_noise(folder / "noise.dat")
         parts, step_sigma = population(found, input_noise.rms)

@@ -54,8 +54,7 @@ signoff/pending.
      - Icarus bench around the model (logic_bench row), which checks every
        trial and the final code over 12 mV either side of zero and 1 uV
        either side of each code boundary; planted fault
-       decision_one_trial_late, aimed at offset_trimmed (the logic bench
-       also gave 83793 failures on a patched copy).
+       decision_one_trial_late, caught by this bench (83793 failures).
      - covered
    * - DR-4
      - Keeping a bit while the residual has not changed sign drives every
@@ -148,7 +147,7 @@ signoff/pending.
        saturated fold the trip point at 0.9 V sits within 10 uV of zero
        without mismatch, so a search one trial late ends within one step of
        code 16 and passes the +-3 mV decisions. decision_one_trial_late is
-       therefore aimed at offset_trimmed, whose 20 samples it fails.
+       therefore aimed at the logic bench, which checks every trial.
      - covered
    * - DR-15
      - Pair length and the quiescent current's reference branch.

@@ -54,6 +54,20 @@ ends, with unequal bit weights and other search shifts, and the model's
 parameters are typed into `fumtrim/logic_cases.py` with the runs that made
 them.
 
+The error-and-noise model is `fumtrim/model.py`. A part's trip point at any
+code is its raw offset at code 16 less the sum of its bits' weights, with
+the step's drift taken from block simulations, each pair's share of the
+tail and gm away from 0.9 V, and a delay of t0 + q / Vod. Its bench
+(`benches/model.py`) runs the live search and the block simulations of one
+sample in one ngspice session, and compares the model's trimmed offset with
+the transistors' at the code that the transistors chose. The yield bench
+(`benches/yield.py`) draws 1000 parts from the sigmas of 20 block
+simulations of its own fixed seeds and the noise from `.noise`.
+
+The datasheet is `doc/datasheet.rst`, with the production trim procedure
+in `doc/trim_procedure.rst`, the design review in `doc/design_review.rst`
+and the design failures met on the way in `doc/design_failures.rst`.
+
 ## 2 Ports
 
 The top subcircuit `comparator` in `cells/comparator.spice` has the ports
