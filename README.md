@@ -95,7 +95,9 @@ timers' length (tested with a 2 us ramp), and after a 10 us ramp DL was
 The figures below come from the specification check of the final 8-core CI
 run of this version (`signoff run signoff/comparator.toml` and `signoff run
 signoff/core.toml` in `.ci/run` on a fresh clone; their tables are
-`build/signoff/NAME/spec/table.md`). In the comparator's rows the core is
+`build/signoff/NAME/spec/table.md`). The datasheet, `doc/datasheet.rst`,
+gives every row at each corner from the same run, with the other figures of
+the IP and the runs that made them. In the comparator's rows the core is
 simulated from its extracted layout and every other block from its
 schematic with estimated wire loads, which signoff reports as "met on the
 schematic". The trim step rows run on the extracted core alone.
@@ -108,19 +110,25 @@ schematic". The trim step rows run on the extracted core alone.
 | offset_trimmed | 1.5 mV | 0.35 mV | 20 samples at tt | extracted core |
 | offset_trimmed_corners | 5 mV | 1.85 mV | 20 samples at every corner, 3 common modes | extracted core |
 | wakeup | 5 us | 3.71 us | ss_cold | extracted core |
+| model_agreement | 0.4 mV | 0.155 mV | 20 samples at tt | model against extracted core |
 | function_typical, function_corners | 0 errors | 0 | tt, every corner | extracted core |
 | servo_stability | at least 45 degrees | 57.4 degrees | every corner | extracted core |
-| logic_reset | 0 unknown outputs | 0 | Icarus | RTL |
 | logic_bench | 0 failures | 0 | Icarus, 3042 model cases | RTL and model |
+| logic_reset | 0 unknown outputs | 0 | Icarus | RTL |
+| logic_route | 0 violations | 0 | stock OpenROAD flow, sky130hd | routed logic |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | 159997.4 ns, 0.154 ns | slow and fast Liberty, 5 % derate | routed logic |
 | delay_stretch (stretch) | 1.5 us | missed, 2.37 us | every corner; missed on the falling edge at tt, ss_hot and ff_hot | extracted core |
+| trim_yield (stretch) | at least 99 % | 100 % | 1000 draws at tt | model |
 | core_area (reported) | none | 23024 um2 | bounding box | layout |
 | trim_step | 0.65 to 0.85 mV | 0.656 to 0.839 mV | 20 samples at tt | extracted core alone |
 | trim_step_corners (project row) | 0.65 to 0.85 mV | missed, 0.642 to 0.858 mV, 3 of 40 outside | 20 samples at ss_cold and ff_hot | extracted core alone |
+| trim_step_process (project row) | 0.69 to 0.81 mV | 0.730 to 0.762 mV | tt, ss_cold, ff_hot at 1.8 V and 27 C, no mismatch | extracted core alone |
 | wakeup_trimmed (project row) | 5 us | 4.33 us | 20 samples at tt and ss_cold, codes 0 and 31 at 5 mV | extracted core |
 | dac_line_settled (project row) | 4 mV | 2.16 mV | 20 samples at tt and ss_cold | extracted core |
 | sys_offset_mv (project row) | 0.5 mV either sign | within 0.004 mV (the bisection's resolution) | every corner at 1.62 and 1.98 V, -40 and 85 C, five common modes | extracted core |
 | fold_gain (project row) | at least 1000 | 2646 | as sys_offset_mv | extracted core |
 | mirror_margin_mv (project row) | at least 50 mV | 65.0 mV | as sys_offset_mv | extracted core |
+| input_noise (project row) | 150 uV rms | 29.7 uV (ff_hot), 24.5 uV at tt | every corner, estimate from .noise | extracted core |
 
 The common_mode bench has no row, and probes devices by their schematic
 names, so it runs on the schematic core
@@ -129,18 +137,11 @@ At tt its 50/50 point is 0.895 V, the NMOS share at 0.9 V 0.53, at least
 99 % of the tail reaches a pair, and gm_total spreads by 20.4 % across the
 input range, against the plan's 15 %.
 
-The state machine's flow rows were run on their own with `signoff sim
-signoff/comparator.toml flow`, not in a whole CI run. The stock OpenROAD
-flow routed it with 0 violations, and the worst slack over the slow
-(ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty with a 5 % derate was
-159997.4 ns for setup and 0.154 ns for hold, against the 200 us clock.
-
-The logic_bench row was met after that CI run, in
-`signoff sim signoff/comparator.toml logic --corner tt`, which printed
-failures = 0 over 3042 cases.
-
 Rows and parts not met or not built are listed, with their reasons, in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. The comparator's run ends in SIGNOFF
+OPEN because one planted fault, pmos_pair_swapped, edits the schematic of
+cmp_input, which the rows no longer simulate, so it is not caught. The
+core's run ends in SIGNOFF OPEN on trim_step_corners.
 
 ## 4 Sign-off
 
@@ -186,10 +187,14 @@ not, each with the commands that made it.
 
 The production trim procedure is `doc/trim_procedure.rst`. The
 datasheet's plots are in `doc/plots/`, where `doc/plots/README.rst` names
-the run behind each one. `make plots` draws every PNG again from the
-committed tables with matplotlib, and `make wakeup-wave`, `make
+the run behind each one. `make plots` draws every PNG but the wake-up
+again from the committed tables with matplotlib, and `make
 overdrive-delay` and `make trim-offsets` renew the tables by simulation,
-outside CI. `make source-impedance` runs the trim search through 1 kOhm,
+outside CI. `make wakeup-wave` simulates the wake-up waveform into
+`build/plots`, since waveforms are never committed, and draws its plot.
+`make datasheet-tables`, run after `make test`, writes
+`doc/datasheet_figures.rst`, the datasheet's table of every row at each
+corner, from that run's values. `make source-impedance` runs the trim search through 1 kOhm,
 10 MOhm and 100 MOhm on each input and measures the input capacitance,
 for the procedure's limit on the tester's source impedance (about 15
 minutes on two cores).
