@@ -51,6 +51,25 @@ Alogic_out [search_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 """
 
 
+# The search's code and done, read once the search is over.
+SEARCH_READ = """\
+* live search at the trim condition
+option temp={search_temp}
+tran 1u {stop}
+let half = {search_supply} / 2
+meas tran done_v find v(done) at={read_at}
+meas tran p4 find v(trim4) at={read_at}
+meas tran p3 find v(trim3) at={read_at}
+meas tran p2 find v(trim2) at={read_at}
+meas tran p1 find v(trim1) at={read_at}
+meas tran p0 find v(trim0) at={read_at}
+let done_bit = done_v gt half"""
+
+
+def search_read(**values):
+    return SEARCH_READ.format(**values)
+
+
 def fixture(supply):
     return FIXTURE.format(supply=supply)
 

@@ -38,17 +38,7 @@ VSE     search search_a  0
 .control
 option numdgt=9
 
-* live search at the trim condition
-option temp={search_temp}
-tran 1u {stop}
-let half = {search_supply} / 2
-meas tran done_v find v(done) at={read_at}
-meas tran p4 find v(trim4) at={read_at}
-meas tran p3 find v(trim3) at={read_at}
-meas tran p2 find v(trim2) at={read_at}
-meas tran p1 find v(trim1) at={read_at}
-meas tran p0 find v(trim0) at={read_at}
-let done_bit = done_v gt half
+{search_read}
 let code = 16 * (p4 gt half) + 8 * (p3 gt half) + 4 * (p2 gt half) + 2 * (p1 gt half) + (p0 gt half)
 echo "search done $&done_bit code $&code"
 set code = "$&code"
@@ -160,10 +150,12 @@ def main():
         sys.exit(f"the model bench runs at {SEARCH_TEMP} C, the trim condition's temperature")
 
     points, trips_text = plan()
-    deck = DECK.format(fixture=blocks.fixture("{supply}"), dut=blocks.DUT, search_logic=blocks.search_logic(root),
+    search_read = blocks.search_read(search_temp=SEARCH_TEMP, stop=READ_AT + 50e-6, search_supply=SEARCH_SUPPLY,
+                                     read_at=READ_AT)
+    deck = DECK.format(search_read=search_read, search_logic=blocks.search_logic(root),
+                       fixture=blocks.fixture("{supply}"), dut=blocks.DUT,
                        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
-                       search_supply=SEARCH_SUPPLY, search_temp=SEARCH_TEMP, vdd=vdd, half=vdd / 2,
-                       stop=READ_AT + 50e-6, read_at=READ_AT, trips=trips_text)
+                       search_supply=SEARCH_SUPPLY, vdd=vdd, half=vdd / 2, trips=trips_text)
     (run / "model.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=run, capture_output=True, text=True)
     (run / "model.log").write_text(done.stdout + done.stderr)

@@ -58,17 +58,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* live search at the trim condition
-option temp={search_temp}
-tran 1u {stop}
-let half = {search_supply} / 2
-meas tran done_v find v(done) at={read_at}
-meas tran p4 find v(trim4) at={read_at}
-meas tran p3 find v(trim3) at={read_at}
-meas tran p2 find v(trim2) at={read_at}
-meas tran p1 find v(trim1) at={read_at}
-meas tran p0 find v(trim0) at={read_at}
-let done_bit = done_v gt half
+{search_read}
 let b4 = p4 gt half
 let b3 = p3 gt half
 let b2 = p2 gt half
@@ -146,10 +136,11 @@ def main():
     modes = common_modes(vdd)
 
     sweeps = "".join(SWEEP.format(label=label, vcm=vcm, half=vdd / 2) for label, vcm in modes.items())
-    deck = DECK.format(search_logic=blocks.search_logic(root),
+    search_read = blocks.search_read(search_temp=SEARCH_TEMP, stop=READ_AT + 50e-6, search_supply=SEARCH_SUPPLY,
+                                     read_at=READ_AT)
+    deck = DECK.format(search_read=search_read, search_logic=blocks.search_logic(root),
                        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
-                       search_supply=SEARCH_SUPPLY, search_temp=SEARCH_TEMP, temp=temp, vdd=vdd,
-                       stop=READ_AT + 50e-6, read_at=READ_AT, sweeps=sweeps)
+                       search_supply=SEARCH_SUPPLY, temp=temp, vdd=vdd, sweeps=sweeps)
     (run / "trim.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run, capture_output=True, text=True)
     (run / "trim.log").write_text(done.stdout + done.stderr)

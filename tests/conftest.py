@@ -1,8 +1,11 @@
 # ---------------------------------------------------------------------------
 # conftest.py  Shared fixtures of the tests
 # ---------------------------------------------------------------------------
+import importlib.util
 import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -23,3 +26,16 @@ def _run_deck(deck, folder):
 def run_deck():
     """Runs an ngspice deck in a folder and fails on any error it logs."""
     return _run_deck
+
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def load_bench(name):
+    """A bench script of benches/ as a module, with its neighbours importable."""
+    if str(BENCHES) not in sys.path:
+        sys.path.insert(0, str(BENCHES))
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench

@@ -1,29 +1,17 @@
 # ---------------------------------------------------------------------------
 # test_model.py  Error-and-noise model and its bench's log reader
 # ---------------------------------------------------------------------------
-import importlib.util
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import load_bench
 
 from fumtrim import model, sar
 
-ROOT = Path(__file__).resolve().parent.parent
 LSB = 0.75e-3
 
-
-def load_bench():
-    sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
-
-
-bench = load_bench()
+bench = load_bench("model")
 
 # ---------------------------------------------------------------------------
 # Trim DAC and search

@@ -1,26 +1,13 @@
 # ---------------------------------------------------------------------------
 # test_yield.py  Yield bench's header seeding and population
 # ---------------------------------------------------------------------------
-import importlib.util
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
+from conftest import load_bench
 
-ROOT = Path(__file__).resolve().parent.parent
 HEADER = "* tt\n.param MC_MM_SWITCH=0\n.param mismatch_factor=1\n.option seed=1 \n.temp 27\n"
 
-
-def load_bench():
-    sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location("yield_bench", ROOT / "benches" / "yield.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
-
-
-bench = load_bench()
+bench = load_bench("yield")
 
 
 def test_header_gets_mismatch_and_seed():
