@@ -384,7 +384,12 @@ t0 + q / Vod, fitted to the overdrive bench.
 The model bench runs, for each sample and in one ngspice session, the live
 search on the transistors and the block simulations that give the model
 its parameters, and compares the model's trimmed offset with the
-transistors' at the code that the transistors chose.
+transistors' at the code that the transistors chose. The bench works at the
+trim condition and takes the drift from -40 C and 85 C in the same
+session. The common-mode terms are not compared with the transistors in
+CI: their tail shares and gm come from the common_mode bench at tt and are
+typed into the logic bench's case writer (fumtrim/logic_cases.py) with the
+run that made them.
 
 .. list-table::
    :header-rows: 1
