@@ -129,6 +129,7 @@ signoff: gds
 # and a run that left no values fails in the record writer.
 
 RECORD_JOBS ?= 8
+RECORD_INTRO  := The core is simulated from its extracted layout and the other blocks from their schematics, which the netlist column names schematic as signoff does.
 RECORDS     := build/records
 OFFSET_RECORD := $(SIGNOFF) sim signoff/comparator.toml offset --corner tt,ss_cold,ff_hot --samples 200
 TRIM_RECORD   := $(SIGNOFF) sim signoff/comparator.toml trim --corner tt,ss_cold,ff_hot --samples 100
@@ -137,7 +138,7 @@ long-record: cosim gds
 	-$(OFFSET_RECORD) -j $(RECORD_JOBS) --out $(RECORDS)/offset
 	-$(TRIM_RECORD) -j $(RECORD_JOBS) --out $(RECORDS)/trim
 	$(PYTHON) -m fumtrim.record --limits signoff/comparator.limits.toml \
-	  --heading "Long mismatch record" \
+	  --heading "Long mismatch record" --intro "$(RECORD_INTRO)" \
 	  --section "Offset before trim, 200 samples" "$(OFFSET_RECORD)" $(RECORDS)/offset/spec/values.csv \
 	  --section "Offset after trim, 100 samples" "$(TRIM_RECORD)" $(RECORDS)/trim/spec/values.csv \
 	  doc/long_record.rst

@@ -21,12 +21,15 @@ ERROR_WORD = re.compile(r"\b(error|fail(ed|s|ure)?|void(ed|s)?)\b", re.I)
 
 
 def read_limits(paths):
-    """Row name to (min, max, unit), either bound None, from limits or configuration files."""
+    """Row name to (min, max, unit, corners), from limits or configuration files.
+
+    Either bound may be None, and corners is None for a row held at every corner.
+    """
     limits = {}
     for path in paths:
         data = tomllib.loads(Path(path).read_text())
         for spec in data.get("spec", []):
-            limits[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""))
+            limits[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""), spec.get("corners"))
     if not limits:
         raise ValueError(f"no [[spec]] rows in {', '.join(map(str, paths))}")
     return limits
@@ -86,15 +89,19 @@ def summarise(rows, limits):
         groups.setdefault((record["row"], record["condition"]), []).append(record)
     summary = []
     for (row, condition), records in groups.items():
-        low, high, unit = limits[row]
+        low, high, unit, corners = limits[row]
         values = [record["value"] for record in records]
+
+        # a row held at named corners only is printed, not judged, elsewhere
+        judged = corners is None or condition.split()[0] in corners
         mean = sum(values) / len(values)
         sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1)) if len(values) > 1 else 0.0
-        misses = [record for record in records
-                  if (low is not None and record["value"] < low) or (high is not None and record["value"] > high)]
+        misses = [record for record in records if judged and
+                  ((low is not None and record["value"] < low) or (high is not None and record["value"] > high))]
         summary.append({"row": row, "condition": condition, "count": len(values), "mean": mean, "sigma": sigma,
                         "worst": worst_value(values, low, high), "low": low, "high": high, "unit": unit,
-                        "netlist": records[0]["netlist"], "misses": misses})
+                        "netlist": records[0]["netlist"], "misses": misses,
+                        "judged_at": None if judged else corners})
     return summary
 
 
@@ -117,7 +124,8 @@ def table(summary):
         lines += [f"   * - {entry['row']}", f"     - {entry['condition']}", f"     - {entry['netlist']}",
                   f"     - {entry['count']}", f"     - {entry['mean']:.4g}{unit}", f"     - {entry['sigma']:.3g}{unit}",
                   f"     - {entry['worst']:.4g}{unit}", f"     - {limit_text(entry['low'], entry['high'])}",
-                  f"     - {len(entry['misses'])}"]
+                  f"     - {len(entry['misses'])}" if entry["judged_at"] is None
+                  else f"     - not judged, the row holds at {', '.join(entry['judged_at'])} only"]
     return lines
 
 

@@ -9,7 +9,8 @@ import pytest
 from fumtrim import record
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
-LIMITS = {"offset_untrimmed": (-10, 10, "mV"), "delay": (None, 3, "us"), "servo_stability": (45, None, "deg")}
+LIMITS = {"offset_untrimmed": (-10, 10, "mV", None), "delay": (None, 3, "us", None),
+          "servo_stability": (45, None, "deg", None)}
 
 
 def entries():
@@ -87,8 +88,23 @@ def test_row_without_limits_fails(tmp_path):
 
 def test_limits_read_from_the_locked_file():
     limits = record.read_limits([pathlib.Path(__file__).resolve().parents[1] / "signoff" / "comparator.limits.toml"])
-    assert limits["offset_untrimmed"] == (-10, 10, "mV")
-    assert limits["delay"] == (None, 3, "us")
+    assert limits["offset_untrimmed"] == (-10, 10, "mV", ["tt", "ss_cold", "ff_hot"])
+    assert limits["delay"] == (None, 3, "us", None)
+    assert limits["offset_trimmed"][3] == ["tt"]
+
+
+def test_row_beyond_its_corners_is_printed_not_judged(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "offset_trimmed,tt sample 1,1.6,mV,schematic\n"
+                    "offset_trimmed,ff_hot sample 1,1.75,mV,schematic\n")
+    limits = {"offset_trimmed": (None, 1.5, "mV", ["tt"])}
+    summary = {entry["condition"]: entry for entry in record.summarise(record.read_values(path), limits)}
+    assert len(summary["tt"]["misses"]) == 1
+    assert summary["ff_hot"]["misses"] == []
+    text = "\n".join(record.table(list(summary.values())))
+    assert "not judged, the row holds at tt only" in text
+    assert "1.75 mV" in text
 
 
 def test_document_lists_misses(tmp_path):
