@@ -152,7 +152,7 @@ signoff/pending.
    * - DR-15
      - Pair length and the quiescent current's reference branch.
      - minor
-     - Pair L chosen from |VGS| at every corner; iq counts only the IP's VDD
+     - Pair L chosen from the magnitude of VGS at every corner; iq counts only the IP's VDD
        and IBIAS pins.
      - common_mode bench; iq bench.
      - covered
