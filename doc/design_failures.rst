@@ -289,3 +289,25 @@ spectrum, which is 0/0 where no device makes noise, so a silent circuit
 stopped ngspice with an error instead of reading zero (seen on the kT/C test
 deck with its resistor made noiseless). The gain now comes from an ``.ac``
 of its own at the same operating point.
+
+19 Larger bit units: model bins and the DAC line
+------------------------------------------------
+
+This attempt was made on the schematic after the three of note 17 and is
+not in this version. Single bit units of W/L 4/16 with W/L 2/8 reference
+units cut the step's spread from 6.41 % to 3.51 % (20 samples at tt,
+``signoff sim signoff/core.toml dac_step --corner tt --schematic``). They
+also raised the step by 16.6 % at tt and 21.0 % at ss_cold, and the servo
+kept only 35.4 degrees at ss_cold. A W = 4 um cell falls in another model
+bin than the 2 um reference cells, so the current ratio moves with process.
+Each unit was then made of two W/L 2/16 cells in parallel, which shifts the
+step by a flat 4 %, with the feed at W = 17.1 um. With the servo tail four
+times wider the phase margin was 46.9 degrees, but DL was still 6.0 mV off
+5 us after PD fell at ss_cold, because the larger DL load holds an error
+left at the hand-over. A longer servo phase alone (timer L = 7 um) gave
+4.47 mV and a trimmed wake-up of 5.23 us. With the tail eight times wider
+(14.4 uA during the fast start only) and the timer at L = 7 um, the
+schematic gave a step sigma of 3.46 %, every one of 60 samples within 0.65
+to 0.85 mV, 49.7 degrees, 2.87 mV and 4.81 us at ss_cold. The layout of
+that candidate and its extracted rows are still to be done, so the units
+of this version stay single W/L 2/8 cells.
