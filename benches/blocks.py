@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
-# blocks.py  Trip-point bisection shared by the model's benches
+# blocks.py  Deck pieces and ngspice runs shared by the benches
 # ---------------------------------------------------------------------------
 import re
+import subprocess
 
 LSB_GUESS = 0.75e-3
 
@@ -163,3 +164,13 @@ def read_trips(text, points, vdd, held=None):
             raise ValueError(f"trip {name}: pins sum to {pins:.3f} V, not {wanted:.3f} V")
         trips[name] = value
     return trips
+
+
+def run(deck, folder, name):
+    """Writes NAME.sp in folder, runs it and keeps NAME.log; a failed run raises."""
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {done.returncode}; see {folder / name}.log")
+    return done.stdout

@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -156,13 +155,12 @@ def main():
                        fixture=blocks.fixture("{supply}"), dut=blocks.DUT,
                        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
                        search_supply=SEARCH_SUPPLY, vdd=vdd, half=vdd / 2, trips=trips_text)
-    (run / "model.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=run, capture_output=True, text=True)
-    (run / "model.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        sys.exit(f"ngspice exited with {done.returncode}; see {run / 'model.log'}")
     try:
-        code, trips = read_log(done.stdout, points, vdd)
+        output = blocks.run(deck, run, "model")
+    except RuntimeError as error:
+        sys.exit(str(error))
+    try:
+        code, trips = read_log(output, points, vdd)
     except ValueError as error:
         sys.exit(f"{run / 'model.log'}: {error}")
     report(code, trips)

@@ -3,7 +3,6 @@
 # trim.py  Live trim search, then offset at three common modes
 # ---------------------------------------------------------------------------
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -141,13 +140,12 @@ def main():
     deck = DECK.format(search_read=search_read, search_logic=blocks.search_logic(root),
                        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
                        search_supply=SEARCH_SUPPLY, temp=temp, vdd=vdd, sweeps=sweeps)
-    (run / "trim.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run, capture_output=True, text=True)
-    (run / "trim.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        sys.exit(f"ngspice exited with {done.returncode}; see {run / 'trim.log'}")
+    try:
+        output = blocks.run(deck, run, "trim")
+    except RuntimeError as error:
+        sys.exit(str(error))
 
-    found = dict(line.split(" = ") for line in done.stdout.splitlines() if line.startswith(("done_bit = ", "code = ")))
+    found = dict(line.split(" = ") for line in output.splitlines() if line.startswith(("done_bit = ", "code = ")))
     if float(found.get("done_bit", 0)) != 1:
         sys.exit("the trim search never raised done")
     code = int(float(found["code"]))

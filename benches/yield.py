@@ -5,7 +5,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -93,14 +92,6 @@ def noise_deck(header, netlist, root):
                       f".include {netlist}", f".option temp={TRIM_TEMP}", *body]) + "\n"
 
 
-def run(deck, folder, name):
-    (folder / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {done.returncode}; see {folder / name}.log")
-    return done.stdout
-
 # ---------------------------------------------------------------------------
 # Population from the blocks
 # ---------------------------------------------------------------------------
@@ -140,13 +131,13 @@ def main():
         seed_folder.mkdir(exist_ok=True)
         header = seed_folder / "header.spice"
         header.write_text(seeded_header(base, seed))
-        text = run(trips_deck(header, netlist, root), seed_folder, "block")
+        text = blocks.run(trips_deck(header, netlist, root), seed_folder, "block")
         return blocks.read_trips(text, POINTS, TRIM_SUPPLY)
 
     try:
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             found = list(pool.map(block, BLOCK_SEEDS))
-        run(noise_deck(os.environ["SIGNOFF_HEADER"], netlist, root), folder, "yield_noise")
+        blocks.run(noise_deck(os.environ["SIGNOFF_HEADER"], netlist, root), folder, "yield_noise")
         input_noise = noise.file_noise(folder / "noise.dat")
         parts, step_sigma = population(found, input_noise.rms)
     except (RuntimeError, ValueError) as error:

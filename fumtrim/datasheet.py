@@ -3,12 +3,13 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import csv
 import math
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from fumtrim import record
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 SOURCES = {
@@ -51,37 +52,20 @@ def load_rows(config):
 
 
 def read_values(path):
-    """Values by row and corner; a missing file, column or number fails."""
-    path = Path(path)
+    """Values by row and corner, through the record writer's checked reader."""
     values = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ValueError(f"{path}: not a values table (columns {reader.fieldnames})")
-        for number, line in enumerate(reader, start=2):
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise ValueError(f"{path}:{number}: {line['value']!r} is not a number") from None
-            if not math.isfinite(value):
-                raise ValueError(f"{path}:{number}: {line['value']!r} is not finite")
-            # a figure of a cell, not of a bench, is taken at no corner
-            corner = line["where"].split(" ")[0]
-            corner = corner if corner in CORNERS else "layout"
-            values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
-    if not values:
-        raise ValueError(f"{path}: no values")
+    for line in record.read_values(path):
+        # a figure of a cell, not of a bench, is taken at no corner
+        corner = line["condition"].split()[0]
+        corner = corner if corner in CORNERS else "layout"
+        values.setdefault(line["row"], {}).setdefault(corner, []).append(line["value"])
     return values
 
 
 def limit_text(row):
-    if row.low is not None and row.high is not None:
-        return f"{row.low:g} to {row.high:g}"
-    if row.high is not None:
-        return f"at most {row.high:g}"
-    if row.low is not None:
-        return f"at least {row.low:g}"
-    return "reported"
+    if row.low is None and row.high is None:
+        return "reported"
+    return record.limit_text(row.low, row.high)
 
 
 def span_text(found):
