@@ -334,7 +334,8 @@ below.
        ss_cold,ff_hot --samples 0 --at temp=27 --at vdd=1.8``
 
 The step at the MSB transition spreads by 6.9 % sigma over 60 samples at
-three corners, because it compares 16 units with 14. Three of 40 samples
+three corners (CI rows trim_step and trim_step_corners), because it
+compares 16 units with 14. Three of 40 samples
 at ss_cold and ff_hot fall outside 0.65 to 0.85 mV (section 10).
 
 The trimmed offsets of 20 samples at tt, at 0.9 V and the largest of the
@@ -384,8 +385,9 @@ settled (HOLD).
      - 0.74 mV worst
      - crossings record
    * - DL after a 2 us supply ramp with PD low, tt / ss_cold
-     - 0.06 / 2.2 mV
-     - powerup bench
+     - 0.39 / 2.09 mV
+     - extracted core, ``signoff sim signoff/comparator.toml powerup
+       --corner tt,ss_cold --samples 0``
 
 .. figure:: plots/wakeup_wave.png
    :width: 80 %
