@@ -93,7 +93,7 @@ timers' length (tested with a 2 us ramp), and after a 10 us ramp DL was
 ## 3 Results
 
 The figures below come from the specification check of the 8-core CI run
-of commit 5b08263 (`signoff run signoff/comparator.toml` and `signoff run
+of commit ef6408f (`signoff run signoff/comparator.toml` and `signoff run
 signoff/core.toml` in `.ci/run` on a fresh clone; their tables are
 `build/signoff/NAME/spec/table.md`). The datasheet, `doc/datasheet.rst`,
 gives every row at each corner from the same run, with the other figures of
@@ -199,8 +199,9 @@ corner, from that run's values. `make source-impedance` runs the trim search thr
 for the procedure's limit on the tester's source impedance (about 15
 minutes on two cores).
 
-A whole run of `.ci/run` on a fresh clone of commit 5b08263 took 1600 s on
+A whole run of `.ci/run` on a fresh clone of commit ef6408f took 1471 s on
 8 cores with nothing else running, and ended with rc 0, the comparator and
-the core in SIGNOFF OPEN. The commits after it change only documents. A
-two-core run, `SIGNOFF_FLAGS="-j 2" taskset -c 0,1 bash .ci/run`, took
-1709 s on an earlier version and was not repeated on this one.
+the core in SIGNOFF OPEN. The commits after it change only documents and
+the reasons in `signoff/pending`. A two-core run, `SIGNOFF_FLAGS="-j 2"
+taskset -c 0,1 bash .ci/run`, took 1709 s on an earlier version and was not
+repeated on this one.
