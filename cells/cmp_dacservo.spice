@@ -35,11 +35,11 @@ XMOS  OM   NB   OS   VSS  sky130_fd_pr__nfet_01v8 W=5    L=2    nf=1 ad=1.45  as
 XMOG  OS   FS   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ source switch
 XMOD  OM   OM   VDD  VDD  sky130_fd_pr__pfet_01v8 W=4    L=1    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMODP OM   FS   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ tail held off outside the fast start
-XMOT  OT   OM   VDD  VDD  sky130_fd_pr__pfet_01v8 W=8    L=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 1.8 uA tail, slews DL at 0.5 V/us
+XMOT  OT   OM   VDD  VDD  sky130_fd_pr__pfet_01v8 W=64   L=1    nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 14.4 uA tail, holds the follower pole on DL far above the loop unity gain
 
 * OTA
-XMOA  OD   DR   OT   VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ small gate, since the tail's fall couples into DL
-XMOB  OO   DL   OT   VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.5  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMOA  OD   DR   OT   VDD  sky130_fd_pr__pfet_01v8 W=16   L=0.5  nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58  $ wide, so the tail keeps its VSD at ss_cold and 1.62 V; 8 um2 of gate against DL's 2300
+XMOB  OO   DL   OT   VDD  sky130_fd_pr__pfet_01v8 W=16   L=0.5  nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
 XMOL  OD   OD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMOM  OO   OD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMOLP OD   FSB  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ mirror held off outside the fast start

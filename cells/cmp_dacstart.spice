@@ -23,7 +23,7 @@ XMTCC VSS  TC   VSS  VSS  sky130_fd_pr__nfet_01v8 W=3    L=4    nf=1 ad=0.87  as
 * whole fast start
 XMTBR TB   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMTBI TB   VBT  VDD  VDD  sky130_fd_pr__pfet_01v8 W=1    L=1    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMTBC VSS  TB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4    L=5.4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ fast start length
+XMTBC VSS  TB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4    L=7     nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ fast start length
 
 * ---------------------------------------------------------------------------
 * Phase signals

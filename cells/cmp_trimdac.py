@@ -6,7 +6,9 @@
 
 from pathlib import Path
 
-UNIT = "W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58"
+UNIT_W, UNIT_L = 2, 8
+BIT_UNIT_W, BIT_UNIT_L = 2, 16
+BIT_UNIT_CELLS = 2
 SWITCH = "W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42"
 SMALL = "W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42"
 INV_P = "W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26"
@@ -14,7 +16,7 @@ INV_N = "W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42"
 REFERENCE_UNITS = 10
 BITS = 5
 
-FEED_W, FEED_L = 17.8, 3
+FEED_W, FEED_L = 17.1, 3
 
 HEADER = """\
 * ---------------------------------------------------------------------------
@@ -40,15 +42,24 @@ def device(name, drain, gate, source, body, kind, width, length, note=""):
     return line + (f"  $ {note}" if note else "")
 
 
+def sizes(width, length):
+    """Instance parameters of one NMOS unit."""
+    area = round(width * 0.29, 3)
+    perimeter = round(2 * (width + 0.29), 3)
+    return f"W={width:<4g} L={length:<4g} nf=1 ad={area:<5g} as={area:<5g} pd={perimeter:<5g} ps={perimeter:<5g}"
+
+
 def lines():
     out = [HEADER]
+    unit = sizes(UNIT_W, UNIT_L)
+    bit_unit = sizes(BIT_UNIT_W, BIT_UNIT_L)
 
     out.append(f"* reference, {REFERENCE_UNITS} units and their feed")
     out.append(device("XMPR", "DR", "VBT", "VDD", "VDD", "pfet", FEED_W, FEED_L,
                       "W*L 53 um2 for 1.6 % current sigma, W/L set for a 0.75 mV step"))
     for index in range(REFERENCE_UNITS):
-        note = "   $ unit cell, 16 um2 for 2 % current sigma" if index == 0 else ""
-        out.append(f"XMR{index:<2d} DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}{note}")
+        note = "  $ unit cell, small so the servo loop keeps its phase margin" if index == 0 else ""
+        out.append(f"XMR{index:<2d} DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {unit}{note}".rstrip())
     out.append(f"XMRS  DR   RUN  DL   VSS  sky130_fd_pr__nfet_01v8 {SMALL}   $ diode switch, open while the servo runs")
     out.append(f"XMRP  DL   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 {SMALL}   $ park DL at VSS")
     out.append("")
@@ -56,7 +67,10 @@ def lines():
     for bit in reversed(range(BITS)):
         out.append(f"* bit {bit}, {2 ** bit} units")
         for index in range(2 ** bit):
-            out.append(f"XMU{bit}_{index:<2d} B{bit}   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
+            for cell in range(BIT_UNIT_CELLS):
+                note = "  $ two cells a unit, each in the reference's model bin" if (bit, index, cell) == (4, 0, 0) else ""
+                name = f"XMU{bit}_{index}{'ab'[cell]}"
+                out.append(f"{name:<8s} B{bit}   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {bit_unit}{note}".rstrip())
         out.append(f"XMSA{bit} B{bit}   T{bit}B  FA   VDD  sky130_fd_pr__pfet_01v8 {SWITCH}   $ PMOS, since FA sits near VDD")
         out.append(f"XMSB{bit} B{bit}   TRIM{bit} FB   VDD  sky130_fd_pr__pfet_01v8 {SWITCH}")
         out.append(f"XMIP{bit} T{bit}B  TRIM{bit} VDD  VDD  sky130_fd_pr__pfet_01v8 {INV_P}")
@@ -64,10 +78,12 @@ def lines():
         out.append("")
 
     out.append("* fixed unit")
-    out.append(f"XMUF  FB   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
+    for cell in range(BIT_UNIT_CELLS):
+        out.append(f"XMUF{'ab'[cell]} FB   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {bit_unit}".rstrip())
     out.append("")
     out.append("* search half step")
-    out.append(f"XMUS  BS   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {UNIT}")
+    for cell in range(BIT_UNIT_CELLS):
+        out.append(f"XMUS{'ab'[cell]} BS   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {bit_unit}".rstrip())
     out.append(f"XMSSB BS   SB   FB   VDD  sky130_fd_pr__pfet_01v8 {SWITCH}")
     out.append(f"XMSSD BS   SEARCH VDD VDD  sky130_fd_pr__pfet_01v8 {SWITCH}   $ dump to VDD while idle")
     out.append(f"XMISP SB   SEARCH VDD VDD  sky130_fd_pr__pfet_01v8 {INV_P}")

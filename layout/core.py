@@ -69,12 +69,13 @@ TAIL_P   = dict(width=12.5, length=1.0)    # XMPT, 8 fingers
 SWITCH_P = dict(width=12.5, length=1.5)    # XMSW, 24 fingers
 PAIR_N   = dict(width=10.0, length=0.8)    # XMN1 and XMN2, 8 fingers each
 MIRROR_N = dict(width=10.0, length=2.0)    # XMNTD and XMNT, 2 fingers each
-UNIT     = dict(width=2.0,  length=8.0)
+UNIT     = dict(width=2.0,  length=8.0)     # reference unit cell
+BIT_CELL = dict(width=2.0,  length=16.0)    # half of a bit, fixed or search unit
 STEER    = dict(width=0.42, length=0.5)
 INVERT_P = dict(width=0.84, length=0.15)
 INVERT_N = dict(width=0.42, length=0.15)
 SWITCH_N = dict(width=0.42, length=0.15)    # XMRS and XMRP
-FEED     = dict(width=8.9,  length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
+FEED     = dict(width=8.55, length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
 
 
 def snap(value):
@@ -403,10 +404,19 @@ def two_row_band(core, x, y, kind, ring_net, lower, upper, row_nets, gate_nets):
 # ---------------------------------------------------------------------------
 # DAC band: switch and inverter column, unit array
 # ---------------------------------------------------------------------------
-# Rows of the inner array, bottom first. Each digit is a unit of that bit,
+# Slots of the inner array, bottom first. Each digit is a unit of that bit,
 # R a reference unit, F the fixed unit, S the search unit and D a dummy.
 # Every bit is point-symmetric about the centre, where bit 0 sits inside
-# the ten reference units. A ring of dummies surrounds the array.
+# the ten reference units. A ring of dummy slots surrounds the array.
+#
+# Each slot is two finger rows tall. A bit, fixed or search unit is one
+# W/L 2/16 cell in each of its slot's two rows, so the unit's centroid is
+# the slot's centre. A reference unit is one W/L 2/8 cell, centred in its
+# slot's width, with a 2/16 dummy in the slot's other row. The reference
+# cells of the slot row below the centre sit in its upper row, those of the
+# row above the centre in its lower row, and those of the centre row in its
+# lower row on the left and its upper row on the right, so the ten are
+# point-symmetric about the centre too.
 
 ARRAY = [
     "434242434",
@@ -416,21 +426,47 @@ ARRAY = [
     "434242434",
 ]
 
-UNIT_DRAIN = {"R": "DR", "F": "FB", "S": "BS", "D": "VSS"}
+UNIT_DRAIN = {"F": "FB", "S": "BS"}
 
 NET_ORDER = ["VSS", "DL", "DR", "B4", "B3", "B2", "B1", "B0", "BS", "FA", "VDD", "FB",
              "T4B", "T3B", "T2B", "T1B", "T0B", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
              "SB", "SEARCH", "RUN", "PD"]
 
 
-def unit_for(code):
-    if code.isdigit():
-        return nmos(f"B{code}", "DL", "VSS", UNIT)
-    return nmos(UNIT_DRAIN[code], "VSS" if code == "D" else "DL", "VSS", UNIT)
+def reference_row(slot_row, column):
+    """Which of the slot's two finger rows (0 lower, 1 upper) holds a reference cell."""
+    middle = len(ARRAY) // 2 + 1           # slot rows count the dummy ring
+    if slot_row < middle:
+        return 1
+    if slot_row > middle:
+        return 0
+    return 0 if column < (len(ARRAY[0]) + 2) // 2 else 1
+
+
+def cell_for(code, slot_row, column, finger_row):
+    if code == "R":
+        if finger_row == reference_row(slot_row, column):
+            return nmos("DR", "DL", "VSS", UNIT)
+        return nmos("VSS", "VSS", "VSS", BIT_CELL)
+    if code == "D":
+        return nmos("VSS", "VSS", "VSS", BIT_CELL)
+    drain = f"B{code}" if code.isdigit() else UNIT_DRAIN[code]
+    return nmos(drain, "DL", "VSS", BIT_CELL)
+
+
+def place_slots(core, x, y, devices, pitch):
+    """One finger a slot, each centred in its slot, gates down; returns the terminals."""
+    slot = BIT_CELL["length"] + 2 * SD_LENGTH
+    terminals = []
+    for index, device in enumerate(devices):
+        terminals += core.finger(x + index * pitch + (slot - device.span) / 2, y, device, "down")
+    core.box("nsdm", x - IMPLANT, y - IMPLANT, x + (len(devices) - 1) * pitch + slot + IMPLANT,
+             y + BIT_CELL["width"] + IMPLANT)
+    return terminals
 
 
 def steering_rows():
-    """Switch column, PMOS and NMOS devices for each array row, bottom first."""
+    """Switch column, PMOS and NMOS devices for each slot row, bottom first."""
     rows = [([], [])]
     for bit in range(5):
         rows.append(([pmos(f"B{bit}", f"T{bit}B", "FA", STEER),
@@ -450,9 +486,15 @@ def dac_band(core, x, y):
     edge = "D" * (len(ARRAY[0]) + 2)
     codes = [edge] + ["D" + row + "D" for row in ARRAY] + [edge]
     switches = steering_rows()
-    rows = [([unit_for(code) for code in code_row], switches[index][0], switches[index][1])
-            for index, code_row in enumerate(codes)]
+    # two finger rows a slot row; the switches sit beside the lower one
+    rows = []
+    for slot_row, code_row in enumerate(codes):
+        for finger_row in range(2):
+            units = [cell_for(code, slot_row, column, finger_row) for column, code in enumerate(code_row)]
+            steer = switches[slot_row] if finger_row == 0 else ([], [])
+            rows.append((units, steer[0], steer[1]))
     unit_gap = 0.6
+    pitch = BIT_CELL["length"] + 2 * SD_LENGTH + unit_gap
 
     # columns from the bus side: NMOS switches, PMOS switches in their well, units
     nmos_left = x + TAP_WIDTH + RING_CLEAR
@@ -462,7 +504,7 @@ def dac_band(core, x, y):
     pmos_right = pmos_left + max(row_width(row[1]) for row in rows)
     well_right = pmos_right + RING_CLEAR + TAP_WIDTH
     array_left = well_right + WELL_OVER_TAP + 1.5 + TAP_WIDTH + RING_CLEAR
-    array_right = array_left + row_width(rows[0][0], unit_gap)
+    array_right = array_left + len(rows[0][0]) * pitch - unit_gap
     band_right = array_right + RING_CLEAR + TAP_WIDTH
 
     def nets(row, terminal):
@@ -484,7 +526,7 @@ def dac_band(core, x, y):
         channels.append((level, drains, level + tallest - channel_height(gates), gates))
         level += tallest
         row_levels.append(level + GATE_GAP + CONTACT + 0.3)
-        strips.append(row_levels[-1] + UNIT["width"] + STRIP_CLEAR)
+        strips.append(row_levels[-1] + BIT_CELL["width"] + STRIP_CLEAR)
         level = strips[-1] + TAP_WIDTH + STRIP_CLEAR
     channels.append((level, nets(rows[-1], "sd"), None, []))
     top = level + channel_height(channels[-1][1]) + RING_CLEAR
@@ -493,7 +535,7 @@ def dac_band(core, x, y):
     below = [[] for _ in channels]
     above = [[] for _ in channels]
     for index, (units, pmos_row, nmos_row) in enumerate(rows):
-        terminals, _ = place_row(core, array_left, row_levels[index], units, "down", gap=unit_gap)
+        terminals = place_slots(core, array_left, row_levels[index], units, pitch)
         for left, devices in ((pmos_left, pmos_row), (nmos_left, nmos_row)):
             if devices:
                 terminals += place_row(core, left, row_levels[index], devices, "down")[0]
