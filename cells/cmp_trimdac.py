@@ -56,7 +56,7 @@ def lines():
 
     out.append(f"* reference, {REFERENCE_UNITS} units and their feed")
     out.append(device("XMPR", "DR", "VBT", "VDD", "VDD", "pfet", FEED_W, FEED_L,
-                      "W*L 53 um2 for 1.6 % current sigma, W/L set for a 0.75 mV step"))
+                      "W*L 51 um2 for 1.6 % current sigma, W/L set for a 0.75 mV step"))
     for index in range(REFERENCE_UNITS):
         note = "  $ unit cell, small so the servo loop keeps its phase margin" if index == 0 else ""
         out.append(f"XMR{index:<2d} DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {unit}{note}".rstrip())

@@ -11,7 +11,7 @@
 .subckt cmp_trimdac VDD VSS VBT PD RUN FA FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH DL DR
 
 * reference, 10 units and their feed
-XMPR  DR   VBT  VDD  VDD  sky130_fd_pr__pfet_01v8 W=17.1 L=3    nf=1 ad=4.959 as=4.959 pd=34.78 ps=34.78  $ W*L 53 um2 for 1.6 % current sigma, W/L set for a 0.75 mV step
+XMPR  DR   VBT  VDD  VDD  sky130_fd_pr__pfet_01v8 W=17.1 L=3    nf=1 ad=4.959 as=4.959 pd=34.78 ps=34.78  $ W*L 51 um2 for 1.6 % current sigma, W/L set for a 0.75 mV step
 XMR0  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ unit cell, small so the servo loop keeps its phase margin
 XMR1  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMR2  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58

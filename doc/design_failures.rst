@@ -249,9 +249,10 @@ taken across the MSB transition adds up the errors of 30 units of about
 2.3 % each. The tail mirror went from W/L 10/1 to 20/2. The feed was later
 set to W = 17.8 um to centre the step once the fold was saturated, because
 the step at tt without mismatch fell from 0.752 to 0.705 mV with the new
-fold. On the extracted core the spread is now 6.9 % (20 samples at each of
-tt, ss_cold and ff_hot). trim_step holds at tt (0.656 to 0.839 mV), and 3
-of the 40 samples at ss_cold and ff_hot fall outside 0.65 to 0.85 mV.
+fold. On the extracted core the spread was then 6.9 % (20 samples at each
+of tt, ss_cold and ff_hot). trim_step held at tt (0.656 to 0.839 mV), and 3
+of the 40 samples at ss_cold and ff_hot fell outside 0.65 to 0.85 mV. Note
+19 gives the larger units that this version uses.
 
 17 Larger DAC units slow the DAC line
 -------------------------------------
@@ -293,21 +294,72 @@ of its own at the same operating point.
 19 Larger bit units: model bins and the DAC line
 ------------------------------------------------
 
-This attempt was made on the schematic after the three of note 17 and is
-not in this version. Single bit units of W/L 4/16 with W/L 2/8 reference
-units cut the step's spread from 6.41 % to 3.51 % (20 samples at tt,
-``signoff sim signoff/core.toml dac_step --corner tt --schematic``). They
-also raised the step by 16.6 % at tt and 21.0 % at ss_cold, and the servo
-kept only 35.4 degrees at ss_cold. A W = 4 um cell falls in another model
-bin than the 2 um reference cells, so the current ratio moves with process.
-Each unit was then made of two W/L 2/16 cells in parallel, which shifts the
-step by a flat 4 %, with the feed at W = 17.1 um. With the servo tail four
-times wider the phase margin was 46.9 degrees, but DL was still 6.0 mV off
-5 us after PD fell at ss_cold, because the larger DL load holds an error
-left at the hand-over. A longer servo phase alone (timer L = 7 um) gave
-4.47 mV and a trimmed wake-up of 5.23 us. With the tail eight times wider
-(14.4 uA during the fast start only) and the timer at L = 7 um, the
-schematic gave a step sigma of 3.46 %, every one of 60 samples within 0.65
-to 0.85 mV, 49.7 degrees, 2.87 mV and 4.81 us at ss_cold. The layout of
-that candidate and its extracted rows are still to be done, so the units
-of this version stay single W/L 2/8 cells.
+This attempt came after the three of note 17 and is the design of this
+version. Single bit units of W/L 4/16 with W/L 2/8 reference units cut the
+step's spread from 6.41 % to 3.51 % (20 samples at tt, ``signoff sim
+signoff/core.toml dac_step --corner tt --schematic``). They also raised the
+step by 16.6 % at tt and 21.0 % at ss_cold, and the servo kept only 35.4
+degrees at ss_cold. A W = 4 um cell falls in another model bin than the
+2 um reference cells, so the current ratio moves with process. Each unit
+was then made of two W/L 2/16 cells in parallel, which shifts the step by a
+flat 4 %, with the feed at W = 17.1 um. With the servo tail four times wider
+the phase margin was 46.9 degrees, but DL was still 6.0 mV off 5 us after
+PD fell at ss_cold, because the larger DL load holds an error left at the
+hand-over. A longer servo phase alone (timer L = 7 um) gave 4.47 mV and a
+trimmed wake-up of 5.23 us. With the tail eight times wider (14.4 uA during
+the fast start only) and the timer at L = 7 um, the schematic gave a step
+sigma of 3.46 %, every one of 60 samples within 0.65 to 0.85 mV, 49.7
+degrees, 2.87 mV and 4.81 us at ss_cold.
+
+The layout draws each slot of the unit array as two finger rows, with one
+2/16 cell of a unit in each, and each 2/8 reference cell centred in its
+slot beside a 2/16 dummy (layout/core.py). On the extracted core the step
+spreads by 3.5 % sigma and every one of 60 samples lies within 0.65 to
+0.85 mV: 0.703 to 0.810 mV at tt, 0.722 to 0.829 mV at ss_cold and 0.686
+to 0.791 mV at ff_hot (``signoff sim signoff/core.toml dac_step --corner
+C``, C each of tt, ss_cold and ff_hot). The DAC line then failed at ss_cold
+on the extracted core; note 20 gives the cause and the fix.
+
+20 Servo tail starved by its own input pair
+-------------------------------------------
+
+With the design of note 19 on the extracted core, dac_line_settled at
+ss_cold reached 6.82 mV (2 of 20 samples over 4 mV) and wakeup_trimmed
+5.72 us (9 of 20 over 5 us) (``signoff sim signoff/comparator.toml
+dac_wake --corner ss_cold`` and the same for wakeup_trimmed). The servo's
+phase margin was 57.1 degrees, so the loop was stable but slow. A
+transient of sample 17 showed DL still 6.6 mV above its final level when
+the diode switch closed at 5.13 us, and the diode-connected reference then
+took a time constant of about 15 us to pull it in, since the gate load on
+DL is four times that of the single-cell units. The servo's tail current
+read 10.7 uA at the start of phase A and fell to about 2 uA as DL rose:
+the OTA's W/L 4/0.5 PMOS pair needed so much gate-source voltage at
+-40 C and 1.62 V that the tail left saturation, and DL slewed at only
+0.33 V/us. A pair of W = 16 um keeps the tail in saturation. The same
+sample then settles to within 0.13 mV of its final level before the
+hand-over. On the extracted core: dac_line_settled at most 1.12 mV at
+ss_cold, wakeup_trimmed 3.75 to 4.67 us at ss_cold, and the servo's phase
+margin 65.8 to 77.6 degrees at the four corners (``signoff sim
+signoff/comparator.toml servo``). A pair with its wells tied to the tail
+node moved the settled level of the same sample 0.9 mV low and was not
+kept.
+
+21 Bit lines slow the falling edge
+----------------------------------
+
+The first drawing of the two-cell units gave each finger row its own drain
+channel, so the bit 4 line ran eight times across the 190 um array at the
+usual 0.5 um track pitch. The extraction put 371 fF on bit 4's line and
+332 fF on bit 3's, of which 157 fF lay between the two. Through their
+switches these lines load the summing nodes, which must swing back after a
+large overdrive. The whole comparator run (``signoff run
+signoff/comparator.toml``) then missed delay at ss_hot with 4.15 us on the
+falling edge, and at tt with 3.03 us. With the bit lines' wiring
+capacitance taken out of the extracted netlist the same tt deck gave
+1.26 us, with a quarter of it 1.71 us. The two rows of each slot now face
+away from each other and share one drain channel, and the drain tracks sit
+at 1 um pitch. Bit 4's line fell to 147 fF and bit 3's to 125 fF, and the
+falling edge to 1.99 us at tt and 2.66 us at ss_hot (``signoff sim
+signoff/comparator.toml delay --corner tt,ss_cold,ss_hot,ff_hot``). A
+1.5 um pitch gained only 25 ns at ss_hot for 14 % more area and was not
+kept.

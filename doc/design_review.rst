@@ -302,11 +302,14 @@ Status "covered" means that the named row runs in CI and is met.
    * - DR-26
      - The trim step spreads by 11 % sigma over samples at tt.
      - serious
-     - Feed at W*L 53 um2, tail mirror at W/L 20/2.
-     - trim_step (met at tt) and trim_step_corners (ss_cold, ff_hot) on
-       the extracted core; spread 6.9 % against the 4 % target.
-     - open: 3 of 40 samples outside at ss and ff, listed in
-       signoff/pending after three recorded attempts
+     - Feed at W*L 51 um2, tail mirror at W/L 20/2, and each bit unit two
+       W/L 2/16 cells in parallel, drawn in two finger rows of the array
+       (design failures, notes 16, 17, 19 and 20).
+     - trim_step (tt) and trim_step_corners (ss_cold, ff_hot) on the
+       extracted core: spread 3.5 % sigma against the 4 % target, 0.686 to
+       0.829 mV over 60 samples (``signoff sim signoff/core.toml dac_step
+       --corner C`` at each of the three corners).
+     - covered
    * - DR-27
      - A power-up with PD held low never runs the fast start.
      - minor

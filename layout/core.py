@@ -297,18 +297,18 @@ def tap_strip(core, x0, x1, y, kind):
     core.contact_row(y + TAP_WIDTH / 2, x0 + 0.3, x1 - 0.3, metal=False)
 
 
-def channel_height(nets):
-    return len(nets) * TRACK_PITCH + (0.3 if nets else 0)
+def channel_height(nets, pitch=TRACK_PITCH):
+    return len(nets) * pitch + (0.3 if nets else 0)
 
 
-def lay_tracks(core, nets, y, terminals):
+def lay_tracks(core, nets, y, terminals, pitch=TRACK_PITCH):
     """Tracks upward from y, each from its spine to the last terminal of its net."""
     placed = []
     for index, net in enumerate(nets):
         ends = [xc for _, name, xc, *_ in terminals if name == net]
         if not ends:
             continue
-        level = y + TRACK_PITCH / 2 + index * TRACK_PITCH
+        level = y + pitch / 2 + index * pitch
         core.track(net, level, core.spine_x[net] - SPINE / 2 - 0.2, max(ends) + STRIP / 2 + 0.3)
         placed.append((net, level))
     for terminal in terminals:
@@ -417,6 +417,11 @@ def two_row_band(core, x, y, kind, ring_net, lower, upper, row_nets, gate_nets):
 # row above the centre in its lower row, and those of the centre row in its
 # lower row on the left and its upper row on the right, so the ten are
 # point-symmetric about the centre too.
+#
+# The two rows of a slot face away from each other and share one drain
+# channel, so each bit line runs once a slot row. Drain tracks sit at twice
+# the usual pitch. Every bit line loads a summing node through its switch,
+# and its wiring capacitance slows the recovery from a large overdrive.
 
 ARRAY = [
     "434242434",
@@ -454,12 +459,12 @@ def cell_for(code, slot_row, column, finger_row):
     return nmos(drain, "DL", "VSS", BIT_CELL)
 
 
-def place_slots(core, x, y, devices, pitch):
-    """One finger a slot, each centred in its slot, gates down; returns the terminals."""
+def place_slots(core, x, y, devices, pitch, gate_side):
+    """One finger a slot, each centred in its slot; returns the terminals."""
     slot = BIT_CELL["length"] + 2 * SD_LENGTH
     terminals = []
     for index, device in enumerate(devices):
-        terminals += core.finger(x + index * pitch + (slot - device.span) / 2, y, device, "down")
+        terminals += core.finger(x + index * pitch + (slot - device.span) / 2, y, device, gate_side)
     core.box("nsdm", x - IMPLANT, y - IMPLANT, x + (len(devices) - 1) * pitch + slot + IMPLANT,
              y + BIT_CELL["width"] + IMPLANT)
     return terminals
@@ -495,6 +500,7 @@ def dac_band(core, x, y):
             rows.append((units, steer[0], steer[1]))
     unit_gap = 0.6
     pitch = BIT_CELL["length"] + 2 * SD_LENGTH + unit_gap
+    drain_pitch = 2 * TRACK_PITCH
 
     # columns from the bus side: NMOS switches, PMOS switches in their well, units
     nmos_left = x + TAP_WIDTH + RING_CLEAR
@@ -507,44 +513,48 @@ def dac_band(core, x, y):
     array_right = array_left + len(rows[0][0]) * pitch - unit_gap
     band_right = array_right + RING_CLEAR + TAP_WIDTH
 
-    def nets(row, terminal):
+    def nets(group_rows, terminal):
         found = set()
-        for group in row:
-            for device in group:
-                found |= {device.gate} if terminal == "gate" else {device.drain, device.source}
+        for row in group_rows:
+            for group in row:
+                for device in group:
+                    found |= {device.gate} if terminal == "gate" else {device.drain, device.source}
         return [net for net in NET_ORDER if net in found]
 
-    # heights: each channel holds the drains of the row below, then the gates of the row above
-    # Every channel is as tall as the fullest one, so the rows keep one pitch
-    # and the placement stays common-centroid in distance, not only in order.
-    contents = [(nets(rows[index - 1], "sd") if index else [], nets(row, "gate"))
-                for index, row in enumerate(rows)]
-    tallest = max(channel_height(drains) + channel_height(gates) for drains, gates in contents)
+    # Per slot row, bottom up: gate tracks of the lower row, the lower row
+    # (gates down), a tap strip, the shared drain channel, the upper row
+    # (gates up) and the upper row's gate tracks. Every channel of a kind is
+    # as tall as the fullest one, so the slot rows keep one pitch and the
+    # placement stays common-centroid in distance, not only in order.
+    pairs = [(rows[index], rows[index + 1]) for index in range(0, len(rows), 2)]
+    gates_low = max(channel_height(nets([lower], "gate")) for lower, _ in pairs)
+    gates_high = max(channel_height(nets([upper], "gate")) for _, upper in pairs)
+    drains = max(channel_height(nets(pair, "sd"), drain_pitch) for pair in pairs)
+    cell = BIT_CELL["width"]
+    contact = GATE_GAP + CONTACT + 0.3
     level = y + TAP_WIDTH + RING_CLEAR
-    channels, row_levels, strips = [], [], []
-    for drains, gates in contents:
-        channels.append((level, drains, level + tallest - channel_height(gates), gates))
-        level += tallest
-        row_levels.append(level + GATE_GAP + CONTACT + 0.3)
-        strips.append(row_levels[-1] + BIT_CELL["width"] + STRIP_CLEAR)
-        level = strips[-1] + TAP_WIDTH + STRIP_CLEAR
-    channels.append((level, nets(rows[-1], "sd"), None, []))
-    top = level + channel_height(channels[-1][1]) + RING_CLEAR
+    for lower, upper in pairs:
+        lower_y = level + gates_low + contact
+        strip_y = lower_y + cell + STRIP_CLEAR
+        drain_y = strip_y + TAP_WIDTH + STRIP_CLEAR
+        upper_y = drain_y + drains + STRIP_CLEAR
+        top_gates = upper_y + cell + contact
 
-    # devices, then the tracks that they reach
-    below = [[] for _ in channels]
-    above = [[] for _ in channels]
-    for index, (units, pmos_row, nmos_row) in enumerate(rows):
-        terminals = place_slots(core, array_left, row_levels[index], units, pitch)
-        for left, devices in ((pmos_left, pmos_row), (nmos_left, nmos_row)):
+        lower_terms = place_slots(core, array_left, lower_y, lower[0], pitch, "down")
+        for left, devices in ((pmos_left, lower[1]), (nmos_left, lower[2])):
             if devices:
-                terminals += place_row(core, left, row_levels[index], devices, "down")[0]
-        below[index] += [terminal for terminal in terminals if terminal[0] == "gate"]
-        above[index + 1] += [terminal for terminal in terminals if terminal[0] == "sd"]
-    for index, (drain_level, drains, gate_level, gates) in enumerate(channels):
-        lay_tracks(core, drains, drain_level, above[index])
-        if gates:
-            lay_tracks(core, gates, gate_level, below[index])
+                lower_terms += place_row(core, left, lower_y, devices, "down")[0]
+        upper_terms = place_slots(core, array_left, upper_y, upper[0], pitch, "up")
+
+        lay_tracks(core, nets([lower], "gate"), level,
+                   [terminal for terminal in lower_terms if terminal[0] == "gate"])
+        lay_tracks(core, nets([lower, upper], "sd"), drain_y,
+                   [terminal for terminal in lower_terms + upper_terms if terminal[0] == "sd"], drain_pitch)
+        lay_tracks(core, nets([upper], "gate"), top_gates,
+                   [terminal for terminal in upper_terms if terminal[0] == "gate"])
+        tap_strip(core, array_left - RING_CLEAR, array_right + RING_CLEAR, strip_y, "p")
+        level = top_gates + gates_high
+    top = level + RING_CLEAR
 
     # guard rings and well
     inner_bottom = y + TAP_WIDTH
@@ -553,8 +563,6 @@ def dac_band(core, x, y):
     core.box("nwell", well_left - WELL_OVER_TAP, y - WELL_OVER_TAP,
              well_right + WELL_OVER_TAP, top + TAP_WIDTH + WELL_OVER_TAP)
     core.ring(array_left - RING_CLEAR, inner_bottom, array_right + RING_CLEAR, top, "p", "VSS")
-    for level in strips[:-1]:
-        tap_strip(core, array_left - RING_CLEAR, array_right + RING_CLEAR, level, "p")
     return band_right, top + TAP_WIDTH
 
 

@@ -60,6 +60,9 @@ def test_trimdac_matches_its_generator(tmp_path):
 def test_trimdac_units():
     text = (ROOT / "cells" / "cmp_trimdac.spice").read_text()
     for bit in range(5):
-        assert len(re.findall(rf"^XMU{bit}_\d+\s+B{bit}\s", text, re.M)) == 2 ** bit
-    assert len(re.findall(r"^XMUF\s+FB\s", text, re.M)) == 1
-    assert len(re.findall(r"^XMUS\s+BS\s", text, re.M)) == 1
+        cells = re.findall(rf"^XMU{bit}_(\d+)[ab]\s+B{bit}\s+DL\s+VSS\s+VSS\s+\S+\s+W=2\s+L=16\s", text, re.M)
+        assert len(cells) == 2 * 2 ** bit
+        assert sorted(set(map(int, cells))) == list(range(2 ** bit))
+    assert len(re.findall(r"^XMUF[ab]\s+FB\s+DL\s", text, re.M)) == 2
+    assert len(re.findall(r"^XMUS[ab]\s+BS\s+DL\s", text, re.M)) == 2
+    assert len(re.findall(r"^XMR\d+\s+DR\s+DL\s+VSS\s+VSS\s+\S+\s+W=2\s+L=8\s", text, re.M)) == 10
