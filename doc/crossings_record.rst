@@ -12,20 +12,20 @@ Made by::
 
 It printed::
 
-   iq ss_cold vdd=1.98: i_high=-3.9528e-06, b_high=1.0003e-06, o_high=1.98, i_low=-4.2295e-06, b_low=1.0003e-06, o_low=-4.8678e-08, iq_ua=4.953..5.2297, out_high_v=1.98, out_low_v=-4.8678e-08
-   delay ss_cold vdd=1.98: coarse_trip=-0.0005, trip_v=-1e-05, tpd_us=1.0931..1.3651, tpd_rise_us=1.0931, tpd_fall_us=1.3651
-   servo ss_cold vdd=1.98: dc_gain_db=46.781, unity_hz=1.1981e+05, phase_at_unity=-112.47, loop_gain_db=46.781, unity_khz=119.81, phase_margin_deg=67.529
-   offset_map ss_cold temp=-40 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=3186..7592.7, mirror_margin_mv=68.854..84.457, trip_above_x_mv=-30.324..-12.585
-   offset_map ss_cold temp=85 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=6285..11006, mirror_margin_mv=107.26..227.98, trip_above_x_mv=-39.774..-22.275
-   dac_wake ss_cold vdd=1.98: high=0.4898..0.49011, low=0.48856..0.4886, at_end=0.48886..0.48887, dl_error_mv=0.8761
-   powerup ss_cold vdd=1.98: end_us=6.2036e-06, high=0.48849, low=0.48793, powerup_dl_error_mv=1.3054, fast_start_end_us=6.2036
-   row quiescent_current, met on the schematic: 5.229748 uA (at most 6) at ss_cold vdd=1.98; 2 values from 4.953 to 5.2297
-   row delay, met on the schematic: 1.3651 us (at most 3) at ss_cold vdd=1.98; 2 values from 1.0931 to 1.3651
-   row servo_stability, met on the schematic: 67.5288 deg (at least 45) at ss_cold vdd=1.98
-   row delay_stretch, met on the schematic: 1.3651 us (at most 1.5) at ss_cold vdd=1.98; 2 values from 1.0931 to 1.3651
+   iq ss_cold vdd=1.98: i_high=-3.9522e-06, b_high=1.0003e-06, o_high=1.98, i_low=-4.2289e-06, b_low=1.0003e-06, o_low=-3.5658e-08, iq_ua=4.9525..5.2292, out_high_v=1.98, out_low_v=-3.5658e-08
+   delay ss_cold vdd=1.98: coarse_trip=-0.0005, trip_v=-1e-05, tpd_us=1.0968..1.4851, tpd_rise_us=1.0968, tpd_fall_us=1.4851
+   servo ss_cold vdd=1.98: dc_gain_db=46.784, unity_hz=1.1405e+05, phase_at_unity=-106.86, loop_gain_db=46.784, unity_khz=114.05, phase_margin_deg=73.137
+   offset_map ss_cold temp=-40 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=3189.8..7594.9, mirror_margin_mv=68.891..84.512, trip_above_x_mv=-30.42..-12.659
+   offset_map ss_cold temp=85 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=6285.1..11005, mirror_margin_mv=107.28..227.99, trip_above_x_mv=-39.799..-22.295
+   dac_wake ss_cold vdd=1.98: high=0.48904..0.48925, low=0.48729..0.4873, at_end=0.4873..0.48731, dl_error_mv=1.1324
+   powerup ss_cold vdd=1.98: end_us=7.1786e-06, high=0.48887, low=0.4877, powerup_dl_error_mv=0.757, fast_start_end_us=7.1786
+   row quiescent_current, met on the schematic: 5.229164 uA (at most 6) at ss_cold vdd=1.98; 2 values from 4.9525 to 5.2292
+   row delay, met on the schematic: 1.4851 us (at most 3) at ss_cold vdd=1.98; 2 values from 1.0968 to 1.4851
+   row servo_stability, met on the schematic: 73.1367 deg (at least 45) at ss_cold vdd=1.98
+   row delay_stretch, met on the schematic: 1.4851 us (at most 1.5) at ss_cold vdd=1.98; 2 values from 1.0968 to 1.4851
    row sys_offset_mv, met on the schematic: -0.00390625 mV (at least -0.5, at most 0.5) at ss_cold temp=-40 vdd=1.98; 2 values from -0.0039062 to -0.0039062
-   row fold_gain, met on the schematic: 3186.03 (at least 1000) at ss_cold temp=-40 vdd=1.98; 10 values from 3186 to 11006
-   row mirror_margin_mv, met on the schematic: 68.8541 mV (at least 50) at ss_cold temp=-40 vdd=1.98; 10 values from 68.854 to 227.98
+   row fold_gain, met on the schematic: 3189.75 (at least 1000) at ss_cold temp=-40 vdd=1.98; 10 values from 3189.8 to 11005
+   row mirror_margin_mv, met on the schematic: 68.8907 mV (at least 50) at ss_cold temp=-40 vdd=1.98; 10 values from 68.891 to 227.99
 
 Every row that it judged is met.
 
@@ -38,7 +38,7 @@ Made by::
 
 It printed::
 
-   dac_wake ss_cold pulse=2e-07 vdd=1.98: high=0.48965..0.48994, low=0.48849..0.48856, at_end=0.48882..0.48885, dl_error_mv=0.7398
+   dac_wake ss_cold pulse=2e-07 vdd=1.98: high=0.4889..0.4891, low=0.48728..0.48728, at_end=0.48728..0.48729, dl_error_mv=0.9837
 
 Every row that it judged is met.
 
@@ -64,25 +64,25 @@ Made by::
 
 It printed::
 
-   iq ff_hot temp=-40.0 vdd=1.62: i_high=-3.9282e-06, b_high=9.9839e-07, o_high=1.62, i_low=-4.2334e-06, b_low=9.9839e-07, o_low=-5.7795e-08, iq_ua=4.9266..5.2318, out_high_v=1.62, out_low_v=-5.7795e-08
-   iq ff_hot temp=-40.0 vdd=1.98: i_high=-4.0859e-06, b_high=1.0005e-06, o_high=1.98, i_low=-4.3658e-06, b_low=1.0005e-06, o_low=8.9398e-08, iq_ua=5.0864..5.3663, out_high_v=1.98, out_low_v=8.9398e-08
-   delay ff_hot temp=-40.0 vdd=1.62: coarse_trip=0.0005, trip_v=1e-05, tpd_us=0.9029..1.1552, tpd_rise_us=0.9029, tpd_fall_us=1.1552
-   delay ff_hot temp=-40.0 vdd=1.98: coarse_trip=-0.0005, trip_v=-1e-05, tpd_us=0.9673..1.3651, tpd_rise_us=0.9673, tpd_fall_us=1.3651
-   servo ff_hot temp=-40.0 vdd=1.62: dc_gain_db=46.749, unity_hz=1.4133e+05, phase_at_unity=-116.72, loop_gain_db=46.749, unity_khz=141.33, phase_margin_deg=63.282
-   servo ff_hot temp=-40.0 vdd=1.98: dc_gain_db=46.798, unity_hz=1.1983e+05, phase_at_unity=-111.94, loop_gain_db=46.798, unity_khz=119.83, phase_margin_deg=68.064
-   offset_map ff_hot temp=-40.0 vdd=1.62: sys_offset_mv=-0.0039062..0.0039062, fold_gain=2646.2..8090.8, mirror_margin_mv=69.531..96.999, trip_above_x_mv=-10.927..30.89
-   offset_map ff_hot temp=-40.0 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=2967.4..10463, mirror_margin_mv=69.55..101.19, trip_above_x_mv=-40.294..-11.376
-   dac_wake ff_hot temp=-40.0 vdd=1.62: high=0.45277..0.4529, low=0.45258..0.45282, at_end=0.45277..0.4529, dl_error_mv=0.4389
-   dac_wake ff_hot temp=-40.0 vdd=1.98: high=0.45459..0.4547, low=0.45359..0.45365, at_end=0.45384..0.45386, dl_error_mv=0.6534
-   powerup ff_hot temp=-40.0 vdd=1.62: end_us=5.1234e-06, high=0.45202, low=0.45127, powerup_dl_error_mv=1.749, fast_start_end_us=5.1234
-   powerup ff_hot temp=-40.0 vdd=1.98: end_us=5.694e-06, high=0.45339, low=0.45287, powerup_dl_error_mv=1.1742, fast_start_end_us=5.694
-   row quiescent_current, met on the schematic: 5.366335 uA (at most 6) at ff_hot temp=-40.0 vdd=1.98; 4 values from 4.9266 to 5.3663
-   row delay, met on the schematic: 1.3651 us (at most 3) at ff_hot temp=-40.0 vdd=1.98; 4 values from 0.9029 to 1.3651
-   row servo_stability, met on the schematic: 63.2818 deg (at least 45) at ff_hot temp=-40.0 vdd=1.62; 2 values from 63.282 to 68.064
-   row delay_stretch, met on the schematic: 1.3651 us (at most 1.5) at ff_hot temp=-40.0 vdd=1.98; 4 values from 0.9029 to 1.3651
+   iq ff_hot temp=-40.0 vdd=1.62: i_high=-3.9277e-06, b_high=9.9839e-07, o_high=1.62, i_low=-4.2328e-06, b_low=9.9839e-07, o_low=-6.0025e-08, iq_ua=4.9261..5.2312, out_high_v=1.62, out_low_v=-6.0025e-08
+   iq ff_hot temp=-40.0 vdd=1.98: i_high=-4.0854e-06, b_high=1.0005e-06, o_high=1.98, i_low=-4.3652e-06, b_low=1.0005e-06, o_low=8.7465e-08, iq_ua=5.0859..5.3658, out_high_v=1.98, out_low_v=8.7465e-08
+   delay ff_hot temp=-40.0 vdd=1.62: coarse_trip=0.0005, trip_v=1e-05, tpd_us=0.9108..1.2751, tpd_rise_us=0.9108, tpd_fall_us=1.2751
+   delay ff_hot temp=-40.0 vdd=1.98: coarse_trip=-0.0005, trip_v=-1e-05, tpd_us=0.9697..1.4901, tpd_rise_us=0.9697, tpd_fall_us=1.4901
+   servo ff_hot temp=-40.0 vdd=1.62: dc_gain_db=46.731, unity_hz=1.3428e+05, phase_at_unity=-111.71, loop_gain_db=46.731, unity_khz=134.28, phase_margin_deg=68.292
+   servo ff_hot temp=-40.0 vdd=1.98: dc_gain_db=46.795, unity_hz=1.1425e+05, phase_at_unity=-107.78, loop_gain_db=46.795, unity_khz=114.25, phase_margin_deg=72.224
+   offset_map ff_hot temp=-40.0 vdd=1.62: sys_offset_mv=-0.0039062..0.0039062, fold_gain=2649.1..8094.2, mirror_margin_mv=69.606..97.036, trip_above_x_mv=-10.99..30.802
+   offset_map ff_hot temp=-40.0 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=2971..10468, mirror_margin_mv=69.63..101.23, trip_above_x_mv=-40.372..-11.418
+   dac_wake ff_hot temp=-40.0 vdd=1.62: high=0.4515..0.45154, low=0.45143..0.45146, at_end=0.45146..0.45148, dl_error_mv=0.4983
+   dac_wake ff_hot temp=-40.0 vdd=1.98: high=0.45396..0.45404, low=0.45229..0.45229, at_end=0.4523..0.4523, dl_error_mv=1.0794
+   powerup ff_hot temp=-40.0 vdd=1.62: end_us=5.7334e-06, high=0.4506, low=0.45039, powerup_dl_error_mv=1.5394, fast_start_end_us=5.7334
+   powerup ff_hot temp=-40.0 vdd=1.98: end_us=6.5815e-06, high=0.4527, low=0.45267, powerup_dl_error_mv=0.2909, fast_start_end_us=6.5815
+   row quiescent_current, met on the schematic: 5.365765 uA (at most 6) at ff_hot temp=-40.0 vdd=1.98; 4 values from 4.9261 to 5.3658
+   row delay, met on the schematic: 1.4901 us (at most 3) at ff_hot temp=-40.0 vdd=1.98; 4 values from 0.9108 to 1.4901
+   row servo_stability, met on the schematic: 68.292 deg (at least 45) at ff_hot temp=-40.0 vdd=1.62; 2 values from 68.292 to 72.224
+   row delay_stretch, met on the schematic: 1.4901 us (at most 1.5) at ff_hot temp=-40.0 vdd=1.98; 4 values from 0.9108 to 1.4901
    row sys_offset_mv, met on the schematic: -0.00390625 mV (at least -0.5, at most 0.5) at ff_hot temp=-40.0 vdd=1.62; 3 values from -0.0039062 to 0.0039062
-   row fold_gain, met on the schematic: 2646.24 (at least 1000) at ff_hot temp=-40.0 vdd=1.62; 10 values from 2646.2 to 10463
-   row mirror_margin_mv, met on the schematic: 69.5306 mV (at least 50) at ff_hot temp=-40.0 vdd=1.62; 10 values from 69.531 to 101.19
+   row fold_gain, met on the schematic: 2649.1 (at least 1000) at ff_hot temp=-40.0 vdd=1.62; 10 values from 2649.1 to 10468
+   row mirror_margin_mv, met on the schematic: 69.6064 mV (at least 50) at ff_hot temp=-40.0 vdd=1.62; 10 values from 69.606 to 101.23
 
 Every row that it judged is met.
 
@@ -95,8 +95,8 @@ Made by::
 
 It printed::
 
-   dac_wake ff_hot pulse=2e-07 temp=-40.0 vdd=1.62: high=0.45263..0.45277, low=0.45235..0.4526, at_end=0.45263..0.45277, dl_error_mv=0.671
-   dac_wake ff_hot pulse=2e-07 temp=-40.0 vdd=1.98: high=0.45449..0.45459, low=0.45352..0.45357, at_end=0.4538..0.45382, dl_error_mv=0.5405
+   dac_wake ff_hot pulse=2e-07 temp=-40.0 vdd=1.62: high=0.45141..0.45145, low=0.45134..0.45137, at_end=0.45138..0.4514, dl_error_mv=0.5866
+   dac_wake ff_hot pulse=2e-07 temp=-40.0 vdd=1.98: high=0.45386..0.45392, low=0.45226..0.45226, at_end=0.45227..0.45227, dl_error_mv=0.9652
 
 Every row that it judged is met.
 
@@ -109,8 +109,8 @@ Made by::
 
 It printed::
 
-   common_mode ff_hot temp=-40.0 vdd=1.62: min_tail_share=0.92639, split_at_trim=0.99993, cm_5050_v=0.58946, gm_max=7.9428e-06, gm_min=4.7307e-06, gm_at_trim=6.9022e-06, min_tail_headroom_v=0.066888, tail_at_trim=4.1473e-07, gm_spread_pct=25.345, gm_at_trim_us=6.9022, tail_at_trim_ua=0.41473
-   common_mode ff_hot temp=-40.0 vdd=1.98: min_tail_share=0.98711, split_at_trim=0.27181, cm_5050_v=0.94469, gm_max=8.7579e-06, gm_min=4.8664e-06, gm_at_trim=5.5738e-06, min_tail_headroom_v=0.067184, tail_at_trim=4.4264e-07, gm_spread_pct=28.563, gm_at_trim_us=5.5738, tail_at_trim_ua=0.44264
+   common_mode ff_hot temp=-40.0 vdd=1.62: min_tail_share=0.92639, split_at_trim=0.99993, cm_5050_v=0.58946, gm_max=7.9428e-06, gm_min=4.7307e-06, gm_at_trim=6.8936e-06, min_tail_headroom_v=0.06712, tail_at_trim=4.1593e-07, gm_spread_pct=25.345, gm_at_trim_us=6.8936, tail_at_trim_ua=0.41593
+   common_mode ff_hot temp=-40.0 vdd=1.98: min_tail_share=0.98711, split_at_trim=0.27181, cm_5050_v=0.94469, gm_max=8.7579e-06, gm_min=4.8664e-06, gm_at_trim=5.5738e-06, min_tail_headroom_v=0.067184, tail_at_trim=4.4264e-07, gm_spread_pct=28.562, gm_at_trim_us=5.5738, tail_at_trim_ua=0.44264
 
 Every row that it judged is met.
 
@@ -123,24 +123,24 @@ Made by::
 
 It printed::
 
-   iq ff_hot vdd=1.62: i_high=-4.1753e-06, b_high=9.9991e-07, o_high=1.62, i_low=-4.4612e-06, b_low=9.9991e-07, o_low=5.7393e-05, iq_ua=5.1752..5.4611, out_high_v=1.62, out_low_v=5.7393e-05
-   delay ff_hot vdd=1.62: coarse_trip=-0.00050002, trip_v=-1.002e-05, tpd_us=1.293..2.0451, tpd_rise_us=1.293, tpd_fall_us=2.0451
-   servo ff_hot vdd=1.62: dc_gain_db=45.731, unity_hz=1.0463e+05, phase_at_unity=-109.99, loop_gain_db=45.731, unity_khz=104.63, phase_margin_deg=70.007
-   offset_map ff_hot temp=-40 vdd=1.62: sys_offset_mv=-0.0039062..0.0039062, fold_gain=2646.2..8090.8, mirror_margin_mv=69.531..96.999, trip_above_x_mv=-10.927..30.89
-   offset_map ff_hot temp=85 vdd=1.62: sys_offset_mv=-0.0039062, fold_gain=3894.7..8377.1, mirror_margin_mv=80.704..197.85, trip_above_x_mv=-31.557..-14.524
-   dac_wake ff_hot vdd=1.62: high=0.31836..0.31854, low=0.31832..0.31848, at_end=0.31836..0.31848, dl_error_mv=0.1311
-   powerup ff_hot vdd=1.62: end_us=4.943e-06, high=0.319, low=0.31876, powerup_dl_error_mv=0.5418, fast_start_end_us=4.943
-   row quiescent_current, met on the schematic: 5.46112 uA (at most 6) at ff_hot vdd=1.62; 2 values from 5.1752 to 5.4611
-   row delay, met on the schematic: 2.0451 us (at most 3) at ff_hot vdd=1.62; 2 values from 1.293 to 2.0451
-   row servo_stability, met on the schematic: 70.0072 deg (at least 45) at ff_hot vdd=1.62
-   row delay_stretch, missed on the schematic: 2.0451 us (at most 1.5) at ff_hot vdd=1.62; 2 values from 1.293 to 2.0451, 1 outside
+   iq ff_hot vdd=1.62: i_high=-4.1745e-06, b_high=9.9991e-07, o_high=1.62, i_low=-4.4604e-06, b_low=9.9991e-07, o_low=5.7407e-05, iq_ua=5.1744..5.4604, out_high_v=1.62, out_low_v=5.7407e-05
+   delay ff_hot vdd=1.62: coarse_trip=-0.00050002, trip_v=-1.002e-05, tpd_us=1.2987..2.2852, tpd_rise_us=1.2987, tpd_fall_us=2.2852
+   servo ff_hot vdd=1.62: dc_gain_db=45.606, unity_hz=98583, phase_at_unity=-106.14, loop_gain_db=45.606, unity_khz=98.583, phase_margin_deg=73.86
+   offset_map ff_hot temp=-40 vdd=1.62: sys_offset_mv=-0.0039062..0.0039062, fold_gain=2649.1..8094.2, mirror_margin_mv=69.606..97.036, trip_above_x_mv=-10.99..30.802
+   offset_map ff_hot temp=85 vdd=1.62: sys_offset_mv=-0.0039062, fold_gain=3893.4..8376.2, mirror_margin_mv=80.68..197.84, trip_above_x_mv=-31.534..-14.511
+   dac_wake ff_hot vdd=1.62: high=0.31726..0.31731, low=0.31589..0.31593, at_end=0.31593..0.31596, dl_error_mv=0.8841
+   powerup ff_hot vdd=1.62: end_us=5.7136e-06, high=0.31637, low=0.31635, powerup_dl_error_mv=0.4263, fast_start_end_us=5.7136
+   row quiescent_current, met on the schematic: 5.460359 uA (at most 6) at ff_hot vdd=1.62; 2 values from 5.1744 to 5.4604
+   row delay, met on the schematic: 2.2852 us (at most 3) at ff_hot vdd=1.62; 2 values from 1.2987 to 2.2852
+   row servo_stability, met on the schematic: 73.8597 deg (at least 45) at ff_hot vdd=1.62
+   row delay_stretch, missed on the schematic: 2.2852 us (at most 1.5) at ff_hot vdd=1.62; 2 values from 1.2987 to 2.2852, 1 outside
    row sys_offset_mv, met on the schematic: -0.00390625 mV (at least -0.5, at most 0.5) at ff_hot temp=-40 vdd=1.62; 3 values from -0.0039062 to 0.0039062
-   row fold_gain, met on the schematic: 2646.24 (at least 1000) at ff_hot temp=-40 vdd=1.62; 10 values from 2646.2 to 8377.1
-   row mirror_margin_mv, met on the schematic: 69.5306 mV (at least 50) at ff_hot temp=-40 vdd=1.62; 10 values from 69.531 to 197.85
+   row fold_gain, met on the schematic: 2649.1 (at least 1000) at ff_hot temp=-40 vdd=1.62; 10 values from 2649.1 to 8376.2
+   row mirror_margin_mv, met on the schematic: 69.6064 mV (at least 50) at ff_hot temp=-40 vdd=1.62; 10 values from 69.606 to 197.84
 
 These lines report a row that is not met, or an error:
 
-- ``row delay_stretch, missed on the schematic: 2.0451 us (at most 1.5) at ff_hot vdd=1.62; 2 values from 1.293 to 2.0451, 1 outside``
+- ``row delay_stretch, missed on the schematic: 2.2852 us (at most 1.5) at ff_hot vdd=1.62; 2 values from 1.2987 to 2.2852, 1 outside``
 
 DAC line after a 0.2 us PD pulse, ff_hot_low_supply
 ---------------------------------------------------
@@ -151,7 +151,7 @@ Made by::
 
 It printed::
 
-   dac_wake ff_hot pulse=2e-07 vdd=1.62: high=0.3181..0.3182, low=0.31789..0.31807, at_end=0.3181..0.3182, dl_error_mv=0.5636
+   dac_wake ff_hot pulse=2e-07 vdd=1.62: high=0.31706..0.31711, low=0.31572..0.31575, at_end=0.31577..0.31581, dl_error_mv=1.0622
 
 Every row that it judged is met.
 
@@ -177,65 +177,65 @@ Made by::
 
 It printed::
 
-   iq sf temp=-40.0 vdd=1.62: i_high=-3.8779e-06, b_high=9.9819e-07, o_high=1.62, i_low=-4.178e-06, b_low=9.9819e-07, o_low=-5.0764e-08, iq_ua=4.8761..5.1762, out_high_v=1.62, out_low_v=-5.0764e-08
-   iq sf temp=-40.0 vdd=1.98: i_high=-4.013e-06, b_high=1.0003e-06, o_high=1.98, i_low=-4.3087e-06, b_low=1.0003e-06, o_low=-6.3532e-08, iq_ua=5.0133..5.309, out_high_v=1.98, out_low_v=-6.3532e-08
-   iq sf temp=85.0 vdd=1.62: i_high=-4.1069e-06, b_high=9.9967e-07, o_high=1.62, i_low=-4.3596e-06, b_low=9.9967e-07, o_low=2.232e-06, iq_ua=5.1066..5.3592, out_high_v=1.62, out_low_v=2.232e-06
-   iq sf temp=85.0 vdd=1.98: i_high=-4.229e-06, b_high=1.0016e-06, o_high=1.98, i_low=-4.4715e-06, b_low=1.0016e-06, o_low=3.8759e-06, iq_ua=5.2306..5.4731, out_high_v=1.98, out_low_v=3.8759e-06
-   iq fs temp=-40.0 vdd=1.62: i_high=-3.8592e-06, b_high=9.9823e-07, o_high=1.62, i_low=-4.1508e-06, b_low=9.9823e-07, o_low=-3.4906e-08, iq_ua=4.8574..5.149, out_high_v=1.62, out_low_v=-3.4906e-08
-   iq fs temp=-40.0 vdd=1.98: i_high=-4.0225e-06, b_high=1.0005e-06, o_high=1.98, i_low=-4.282e-06, b_low=1.0005e-06, o_low=4.4177e-08, iq_ua=5.023..5.2825, out_high_v=1.98, out_low_v=4.4177e-08
-   iq fs temp=85.0 vdd=1.62: i_high=-4.1197e-06, b_high=9.9981e-07, o_high=1.62, i_low=-4.3914e-06, b_low=9.9981e-07, o_low=4.923e-05, iq_ua=5.1196..5.3912, out_high_v=1.62, out_low_v=4.923e-05
-   iq fs temp=85.0 vdd=1.98: i_high=-4.2488e-06, b_high=1.0019e-06, o_high=1.98, i_low=-4.5171e-06, b_low=1.0019e-06, o_low=6.8033e-05, iq_ua=5.2506..5.519, out_high_v=1.98, out_low_v=6.8033e-05
-   delay sf temp=-40.0 vdd=1.62: coarse_trip=0.0005, trip_v=1e-05, tpd_us=0.9307..1.1952, tpd_rise_us=0.9307, tpd_fall_us=1.1952
-   delay sf temp=-40.0 vdd=1.98: coarse_trip=0.0005, trip_v=1e-05, tpd_us=0.9683..1.3551, tpd_rise_us=0.9683, tpd_fall_us=1.3551
-   delay sf temp=85.0 vdd=1.62: coarse_trip=0.0005, trip_v=9.9993e-06, tpd_us=1.3896..2.2202, tpd_rise_us=1.3896, tpd_fall_us=2.2202
-   delay sf temp=85.0 vdd=1.98: coarse_trip=-0.0005, trip_v=-1e-05, tpd_us=1.056..2.4452, tpd_rise_us=1.056, tpd_fall_us=2.4452
-   delay fs temp=-40.0 vdd=1.62: coarse_trip=-0.0005, trip_v=-1e-05, tpd_us=1.0101..1.1302, tpd_rise_us=1.0101, tpd_fall_us=1.1302
-   delay fs temp=-40.0 vdd=1.98: coarse_trip=-0.0005, trip_v=-1e-05, tpd_us=1.0882..1.3404, tpd_rise_us=1.0882, tpd_fall_us=1.3404
-   delay fs temp=85.0 vdd=1.62: coarse_trip=-0.00050002, trip_v=-1.002e-05, tpd_us=1.3941..2.1302, tpd_rise_us=1.3941, tpd_fall_us=2.1302
-   delay fs temp=85.0 vdd=1.98: coarse_trip=-0.00050002, trip_v=-1.002e-05, tpd_us=1.1402..2.2852, tpd_rise_us=1.1402, tpd_fall_us=2.2852
-   servo sf temp=-40.0 vdd=1.62: dc_gain_db=46.701, unity_hz=1.6433e+05, phase_at_unity=-121.66, loop_gain_db=46.701, unity_khz=164.33, phase_margin_deg=58.343
-   servo sf temp=-40.0 vdd=1.98: dc_gain_db=46.759, unity_hz=1.328e+05, phase_at_unity=-112.73, loop_gain_db=46.759, unity_khz=132.8, phase_margin_deg=67.273
-   servo sf temp=85.0 vdd=1.62: dc_gain_db=45.636, unity_hz=1.1515e+05, phase_at_unity=-110.42, loop_gain_db=45.636, unity_khz=115.15, phase_margin_deg=69.578
-   servo sf temp=85.0 vdd=1.98: dc_gain_db=45.722, unity_hz=1.1015e+05, phase_at_unity=-109.53, loop_gain_db=45.722, unity_khz=110.15, phase_margin_deg=70.473
-   servo fs temp=-40.0 vdd=1.62: dc_gain_db=46.779, unity_hz=1.3158e+05, phase_at_unity=-117.55, loop_gain_db=46.779, unity_khz=131.58, phase_margin_deg=62.454
-   servo fs temp=-40.0 vdd=1.98: dc_gain_db=46.812, unity_hz=1.1125e+05, phase_at_unity=-111.42, loop_gain_db=46.812, unity_khz=111.25, phase_margin_deg=68.584
-   servo fs temp=85.0 vdd=1.62: dc_gain_db=46.005, unity_hz=98714, phase_at_unity=-109.38, loop_gain_db=46.005, unity_khz=98.714, phase_margin_deg=70.621
-   servo fs temp=85.0 vdd=1.98: dc_gain_db=46.093, unity_hz=95479, phase_at_unity=-108.19, loop_gain_db=46.093, unity_khz=95.479, phase_margin_deg=71.807
-   offset_map sf temp=-40.0 vdd=1.62: sys_offset_mv=0.0039062, fold_gain=2603.6..7858.7, mirror_margin_mv=65.228..97.621, trip_above_x_mv=8.1611..26.814
-   offset_map sf temp=-40.0 vdd=1.98: sys_offset_mv=-0.0039062..0.0039062, fold_gain=2941.9..10040, mirror_margin_mv=65.297..102.77, trip_above_x_mv=-11.768..38.824
-   offset_map sf temp=85.0 vdd=1.62: sys_offset_mv=0.0039062, fold_gain=4275..8601.5, mirror_margin_mv=81.34..203.21, trip_above_x_mv=13.733..27.151
-   offset_map sf temp=85.0 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=4465.3..10810, mirror_margin_mv=81.213..208.09, trip_above_x_mv=-40.091..-16.17
-   offset_map fs temp=-40.0 vdd=1.62: sys_offset_mv=-0.0039062, fold_gain=2757.5..6738.7, mirror_margin_mv=62.806..77.432, trip_above_x_mv=-26.396..-10.925
-   offset_map fs temp=-40.0 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=3287.2..8731.7, mirror_margin_mv=65.931..81.607, trip_above_x_mv=-33.402..-12.505
-   offset_map fs temp=85.0 vdd=1.62: sys_offset_mv=-0.0039062, fold_gain=5021.9..8070.7, mirror_margin_mv=103.94..192.28, trip_above_x_mv=-28.866..-17.79
-   offset_map fs temp=85.0 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=5679..10858, mirror_margin_mv=104.25..197, trip_above_x_mv=-36.812..-18.807
-   dac_wake sf temp=-40.0 vdd=1.62: high=0.44339..0.44355, low=0.44279..0.44308, at_end=0.44339..0.44355, dl_error_mv=1.2671
-   dac_wake sf temp=-40.0 vdd=1.98: high=0.44545..0.44581, low=0.44432..0.44433, at_end=0.44465..0.44466, dl_error_mv=0.7654
-   dac_wake sf temp=85.0 vdd=1.62: high=0.31031..0.31043, low=0.30994..0.31014, at_end=0.31031..0.31043, dl_error_mv=0.8437
-   dac_wake sf temp=85.0 vdd=1.98: high=0.31158..0.31177, low=0.31049..0.31052, at_end=0.31101..0.31102, dl_error_mv=1.3244
-   dac_wake fs temp=-40.0 vdd=1.62: high=0.49742..0.4977, low=0.49733..0.49749, at_end=0.49733..0.49749, dl_error_mv=0.4988
-   dac_wake fs temp=-40.0 vdd=1.98: high=0.49911..0.49921, low=0.49819..0.49829, at_end=0.49827..0.49831, dl_error_mv=0.9682
-   dac_wake fs temp=85.0 vdd=1.62: high=0.36307..0.36338, low=0.36284..0.36303, at_end=0.36284..0.36303, dl_error_mv=0.8629
-   dac_wake fs temp=85.0 vdd=1.98: high=0.36373..0.36387, low=0.36253..0.36271, at_end=0.36295..0.36304, dl_error_mv=1.0487
-   powerup sf temp=-40.0 vdd=1.62: end_us=5.4931e-06, high=0.44306, low=0.44221, powerup_dl_error_mv=1.845, fast_start_end_us=5.4931
-   powerup sf temp=-40.0 vdd=1.98: end_us=6.2985e-06, high=0.44468, low=0.44432, powerup_dl_error_mv=0.7689, fast_start_end_us=6.2985
-   powerup sf temp=85.0 vdd=1.62: end_us=5.2335e-06, high=0.31058, low=0.31045, powerup_dl_error_mv=0.3343, fast_start_end_us=5.2335
-   powerup sf temp=85.0 vdd=1.98: end_us=5.9112e-06, high=0.31138, low=0.31109, powerup_dl_error_mv=0.7298, fast_start_end_us=5.9112
-   powerup fs temp=-40.0 vdd=1.62: end_us=5.219e-06, high=0.49612, low=0.49536, powerup_dl_error_mv=1.8463, fast_start_end_us=5.219
-   powerup fs temp=-40.0 vdd=1.98: end_us=5.6272e-06, high=0.49752, low=0.497, powerup_dl_error_mv=1.2411, fast_start_end_us=5.6272
-   powerup fs temp=85.0 vdd=1.62: end_us=5.0337e-06, high=0.36351, low=0.36311, powerup_dl_error_mv=0.9912, fast_start_end_us=5.0337
-   powerup fs temp=85.0 vdd=1.98: end_us=5.4645e-06, high=0.36376, low=0.36364, powerup_dl_error_mv=0.1782, fast_start_end_us=5.4645
-   row quiescent_current, met on the schematic: 5.519013 uA (at most 6) at fs temp=85.0 vdd=1.98; 16 values from 4.8574 to 5.519
-   row delay, met on the schematic: 2.4452 us (at most 3) at sf temp=85.0 vdd=1.98; 16 values from 0.9307 to 2.4452
-   row servo_stability, met on the schematic: 58.3428 deg (at least 45) at sf temp=-40.0 vdd=1.62; 8 values from 58.343 to 71.807
-   row delay_stretch, missed on the schematic: 2.4452 us (at most 1.5) at sf temp=85.0 vdd=1.98; 16 values from 0.9307 to 2.4452, 4 outside
-   row sys_offset_mv, met on the schematic: 0.00390625 mV (at least -0.5, at most 0.5) at sf temp=-40.0 vdd=1.62; 9 values from -0.0039062 to 0.0039062
-   row fold_gain, met on the schematic: 2603.6 (at least 1000) at sf temp=-40.0 vdd=1.62; 40 values from 2603.6 to 10858
-   row mirror_margin_mv, met on the schematic: 62.8065 mV (at least 50) at fs temp=-40.0 vdd=1.62; 40 values from 62.806 to 208.09
+   iq sf temp=-40.0 vdd=1.62: i_high=-3.8773e-06, b_high=9.9819e-07, o_high=1.62, i_low=-4.1774e-06, b_low=9.9819e-07, o_low=-5.1273e-08, iq_ua=4.8755..5.1756, out_high_v=1.62, out_low_v=-5.1273e-08
+   iq sf temp=-40.0 vdd=1.98: i_high=-4.0123e-06, b_high=1.0003e-06, o_high=1.98, i_low=-4.308e-06, b_low=1.0003e-06, o_low=-5.7941e-08, iq_ua=5.0127..5.3083, out_high_v=1.98, out_low_v=-5.7941e-08
+   iq sf temp=85.0 vdd=1.62: i_high=-4.106e-06, b_high=9.9967e-07, o_high=1.62, i_low=-4.3587e-06, b_low=9.9967e-07, o_low=2.2814e-06, iq_ua=5.1057..5.3584, out_high_v=1.62, out_low_v=2.2814e-06
+   iq sf temp=85.0 vdd=1.98: i_high=-4.2281e-06, b_high=1.0016e-06, o_high=1.98, i_low=-4.4706e-06, b_low=1.0016e-06, o_low=3.8697e-06, iq_ua=5.2298..5.4722, out_high_v=1.98, out_low_v=3.8697e-06
+   iq fs temp=-40.0 vdd=1.62: i_high=-3.8587e-06, b_high=9.9823e-07, o_high=1.62, i_low=-4.1503e-06, b_low=9.9823e-07, o_low=-3.7607e-08, iq_ua=4.857..5.1485, out_high_v=1.62, out_low_v=-3.7607e-08
+   iq fs temp=-40.0 vdd=1.98: i_high=-4.0221e-06, b_high=1.0005e-06, o_high=1.98, i_low=-4.2815e-06, b_low=1.0005e-06, o_low=4.2268e-08, iq_ua=5.0225..5.282, out_high_v=1.98, out_low_v=4.2268e-08
+   iq fs temp=85.0 vdd=1.62: i_high=-4.1191e-06, b_high=9.9981e-07, o_high=1.62, i_low=-4.3907e-06, b_low=9.9981e-07, o_low=4.9257e-05, iq_ua=5.1189..5.3905, out_high_v=1.62, out_low_v=4.9257e-05
+   iq fs temp=85.0 vdd=1.98: i_high=-4.2481e-06, b_high=1.0019e-06, o_high=1.98, i_low=-4.5164e-06, b_low=1.0019e-06, o_low=6.8022e-05, iq_ua=5.25..5.5183, out_high_v=1.98, out_low_v=6.8022e-05
+   delay sf temp=-40.0 vdd=1.62: coarse_trip=0.0005, trip_v=1e-05, tpd_us=0.9393..1.3116, tpd_rise_us=0.9393, tpd_fall_us=1.3116
+   delay sf temp=-40.0 vdd=1.98: coarse_trip=0.0005, trip_v=1e-05, tpd_us=0.9713..1.4758, tpd_rise_us=0.9713, tpd_fall_us=1.4758
+   delay sf temp=85.0 vdd=1.62: coarse_trip=0.0005, trip_v=9.9993e-06, tpd_us=1.398..2.4853, tpd_rise_us=1.398, tpd_fall_us=2.4853
+   delay sf temp=85.0 vdd=1.98: coarse_trip=-0.0005, trip_v=-1e-05, tpd_us=1.0605..2.7252, tpd_rise_us=1.0605, tpd_fall_us=2.7252
+   delay fs temp=-40.0 vdd=1.62: coarse_trip=-0.0005, trip_v=-1e-05, tpd_us=1.0196..1.2452, tpd_rise_us=1.0196, tpd_fall_us=1.2452
+   delay fs temp=-40.0 vdd=1.98: coarse_trip=-0.0005, trip_v=-1e-05, tpd_us=1.0923..1.4664, tpd_rise_us=1.0923, tpd_fall_us=1.4664
+   delay fs temp=85.0 vdd=1.62: coarse_trip=-0.00050002, trip_v=-1.002e-05, tpd_us=1.4008..2.3951, tpd_rise_us=1.4008, tpd_fall_us=2.3951
+   delay fs temp=85.0 vdd=1.98: coarse_trip=-0.00050002, trip_v=-1.002e-05, tpd_us=1.1458..2.5552, tpd_rise_us=1.1458, tpd_fall_us=2.5552
+   servo sf temp=-40.0 vdd=1.62: dc_gain_db=46.682, unity_hz=1.5498e+05, phase_at_unity=-115.85, loop_gain_db=46.682, unity_khz=154.98, phase_margin_deg=64.149
+   servo sf temp=-40.0 vdd=1.98: dc_gain_db=46.759, unity_hz=1.277e+05, phase_at_unity=-108.14, loop_gain_db=46.759, unity_khz=127.7, phase_margin_deg=71.86
+   servo sf temp=85.0 vdd=1.62: dc_gain_db=45.491, unity_hz=1.0885e+05, phase_at_unity=-106.41, loop_gain_db=45.491, unity_khz=108.85, phase_margin_deg=73.588
+   servo sf temp=85.0 vdd=1.98: dc_gain_db=45.571, unity_hz=1.0391e+05, phase_at_unity=-105.69, loop_gain_db=45.571, unity_khz=103.91, phase_margin_deg=74.312
+   servo fs temp=-40.0 vdd=1.62: dc_gain_db=46.762, unity_hz=1.2238e+05, phase_at_unity=-111.11, loop_gain_db=46.762, unity_khz=122.38, phase_margin_deg=68.886
+   servo fs temp=-40.0 vdd=1.98: dc_gain_db=46.811, unity_hz=1.0659e+05, phase_at_unity=-107.53, loop_gain_db=46.811, unity_khz=106.59, phase_margin_deg=72.472
+   servo fs temp=85.0 vdd=1.62: dc_gain_db=45.928, unity_hz=93836, phase_at_unity=-105.87, loop_gain_db=45.928, unity_khz=93.836, phase_margin_deg=74.127
+   servo fs temp=85.0 vdd=1.98: dc_gain_db=46.013, unity_hz=90774, phase_at_unity=-105, loop_gain_db=46.013, unity_khz=90.774, phase_margin_deg=75.002
+   offset_map sf temp=-40.0 vdd=1.62: sys_offset_mv=0.0039062, fold_gain=2606.1..7861.7, mirror_margin_mv=65.296..97.654, trip_above_x_mv=8.0858..26.657
+   offset_map sf temp=-40.0 vdd=1.98: sys_offset_mv=0.0039062, fold_gain=2947.3..10043, mirror_margin_mv=65.453..102.8, trip_above_x_mv=11.203..38.759
+   offset_map sf temp=85.0 vdd=1.62: sys_offset_mv=0.0039062, fold_gain=4272.7..8600, mirror_margin_mv=81.292..203.14, trip_above_x_mv=13.786..27.268
+   offset_map sf temp=85.0 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=4462.6..10810, mirror_margin_mv=81.164..208.02, trip_above_x_mv=-40.037..-16.137
+   offset_map fs temp=-40.0 vdd=1.62: sys_offset_mv=-0.0039062, fold_gain=2760.8..6742.9, mirror_margin_mv=62.843..77.485, trip_above_x_mv=-26.51..-11.001
+   offset_map fs temp=-40.0 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=3291.5..8736.8, mirror_margin_mv=65.968..81.664, trip_above_x_mv=-33.49..-12.565
+   offset_map fs temp=85.0 vdd=1.62: sys_offset_mv=-0.0039062, fold_gain=5022.6..8070.3, mirror_margin_mv=103.97..192.29, trip_above_x_mv=-28.909..-17.825
+   offset_map fs temp=85.0 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=5680.1..10858, mirror_margin_mv=104.28..197.02, trip_above_x_mv=-36.849..-18.834
+   dac_wake sf temp=-40.0 vdd=1.62: high=0.44297..0.44298, low=0.4421..0.44211, at_end=0.44215..0.44216, dl_error_mv=0.8188
+   dac_wake sf temp=-40.0 vdd=1.98: high=0.44472..0.44499, low=0.44305..0.44307, at_end=0.44305..0.44307, dl_error_mv=1.0387
+   dac_wake sf temp=85.0 vdd=1.62: high=0.30919..0.30928, low=0.30786..0.30788, at_end=0.30792..0.30794, dl_error_mv=1.1944
+   dac_wake sf temp=85.0 vdd=1.98: high=0.31001..0.31008, low=0.30866..0.30866, at_end=0.30868..0.30868, dl_error_mv=1.4269
+   dac_wake fs temp=-40.0 vdd=1.62: high=0.49582..0.49585, low=0.49577..0.49579, at_end=0.49578..0.49579, dl_error_mv=0.3612
+   dac_wake fs temp=-40.0 vdd=1.98: high=0.49838..0.49843, low=0.49667..0.49668, at_end=0.49668..0.49668, dl_error_mv=1.2694
+   dac_wake fs temp=85.0 vdd=1.62: high=0.36136..0.36143, low=0.36001..0.36006, at_end=0.36004..0.36009, dl_error_mv=0.8565
+   dac_wake fs temp=85.0 vdd=1.98: high=0.36189..0.36202, low=0.3605..0.36052, at_end=0.36054..0.36056, dl_error_mv=1.4141
+   powerup sf temp=-40.0 vdd=1.62: end_us=6.1638e-06, high=0.44163, low=0.44142, powerup_dl_error_mv=1.5066, fast_start_end_us=6.1638
+   powerup sf temp=-40.0 vdd=1.98: end_us=7.3304e-06, high=0.44439, low=0.44326, powerup_dl_error_mv=0.6916, fast_start_end_us=7.3304
+   powerup sf temp=85.0 vdd=1.62: end_us=6.0737e-06, high=0.30808, low=0.30797, powerup_dl_error_mv=1.0861, fast_start_end_us=6.0737
+   powerup sf temp=85.0 vdd=1.98: end_us=7.041e-06, high=0.31023, low=0.30888, powerup_dl_error_mv=1.2104, fast_start_end_us=7.041
+   powerup fs temp=-40.0 vdd=1.62: end_us=5.8035e-06, high=0.49455, low=0.49432, powerup_dl_error_mv=1.8118, fast_start_end_us=5.8035
+   powerup fs temp=-40.0 vdd=1.98: end_us=6.4644e-06, high=0.49648, low=0.49642, powerup_dl_error_mv=0.7417, fast_start_end_us=6.4644
+   powerup fs temp=85.0 vdd=1.62: end_us=5.794e-06, high=0.36065, low=0.36063, powerup_dl_error_mv=0.2363, fast_start_end_us=5.794
+   powerup fs temp=85.0 vdd=1.98: end_us=6.4353e-06, high=0.36132, low=0.3613, powerup_dl_error_mv=0.6197, fast_start_end_us=6.4353
+   row quiescent_current, met on the schematic: 5.518305 uA (at most 6) at fs temp=85.0 vdd=1.98; 16 values from 4.857 to 5.5183
+   row delay, met on the schematic: 2.7252 us (at most 3) at sf temp=85.0 vdd=1.98; 16 values from 0.9393 to 2.7252
+   row servo_stability, met on the schematic: 64.1494 deg (at least 45) at sf temp=-40.0 vdd=1.62; 8 values from 64.149 to 75.002
+   row delay_stretch, missed on the schematic: 2.7252 us (at most 1.5) at sf temp=85.0 vdd=1.98; 16 values from 0.9393 to 2.7252, 4 outside
+   row sys_offset_mv, met on the schematic: 0.00390625 mV (at least -0.5, at most 0.5) at sf temp=-40.0 vdd=1.62; 8 values from -0.0039062 to 0.0039062
+   row fold_gain, met on the schematic: 2606.06 (at least 1000) at sf temp=-40.0 vdd=1.62; 40 values from 2606.1 to 10858
+   row mirror_margin_mv, met on the schematic: 62.8426 mV (at least 50) at fs temp=-40.0 vdd=1.62; 40 values from 62.843 to 208.02
 
 These lines report a row that is not met, or an error:
 
-- ``row delay_stretch, missed on the schematic: 2.4452 us (at most 1.5) at sf temp=85.0 vdd=1.98; 16 values from 0.9307 to 2.4452, 4 outside``
+- ``row delay_stretch, missed on the schematic: 2.7252 us (at most 1.5) at sf temp=85.0 vdd=1.98; 16 values from 0.9393 to 2.7252, 4 outside``
 
 DAC line after a 0.2 us PD pulse, sf_fs
 ---------------------------------------
@@ -246,14 +246,14 @@ Made by::
 
 It printed::
 
-   dac_wake sf pulse=2e-07 temp=-40.0 vdd=1.62: high=0.44334..0.44351, low=0.44271..0.44301, at_end=0.44334..0.44351, dl_error_mv=1.3492
-   dac_wake sf pulse=2e-07 temp=-40.0 vdd=1.98: high=0.44532..0.44567, low=0.44428..0.4443, at_end=0.44463..0.44463, dl_error_mv=0.8039
-   dac_wake sf pulse=2e-07 temp=85.0 vdd=1.62: high=0.31015..0.31027, low=0.30967..0.30987, at_end=0.31015..0.31027, dl_error_mv=1.1161
-   dac_wake sf pulse=2e-07 temp=85.0 vdd=1.98: high=0.31151..0.31163, low=0.31041..0.31043, at_end=0.31095..0.31096, dl_error_mv=1.4043
-   dac_wake fs pulse=2e-07 temp=-40.0 vdd=1.62: high=0.4972..0.49743, low=0.4972..0.49733, at_end=0.4972..0.49733, dl_error_mv=0.2233
-   dac_wake fs pulse=2e-07 temp=-40.0 vdd=1.98: high=0.49899..0.49909, low=0.49811..0.49821, at_end=0.49821..0.49826, dl_error_mv=0.8506
-   dac_wake fs pulse=2e-07 temp=85.0 vdd=1.62: high=0.36272..0.36297, low=0.36263..0.36278, at_end=0.36263..0.36278, dl_error_mv=0.4473
-   dac_wake fs pulse=2e-07 temp=85.0 vdd=1.98: high=0.36361..0.36375, low=0.36248..0.36264, at_end=0.36293..0.36301, dl_error_mv=1.0926
+   dac_wake sf pulse=2e-07 temp=-40.0 vdd=1.62: high=0.44298..0.44298, low=0.44211..0.44211, at_end=0.44215..0.44216, dl_error_mv=0.8152
+   dac_wake sf pulse=2e-07 temp=-40.0 vdd=1.98: high=0.44459..0.44488, low=0.44306..0.44306, at_end=0.44306..0.44306, dl_error_mv=0.9253
+   dac_wake sf pulse=2e-07 temp=85.0 vdd=1.62: high=0.30906..0.30909, low=0.30775..0.30777, at_end=0.30782..0.30784, dl_error_mv=1.3066
+   dac_wake sf pulse=2e-07 temp=85.0 vdd=1.98: high=0.30997..0.30998, low=0.30863..0.30863, at_end=0.30864..0.30865, dl_error_mv=1.4602
+   dac_wake fs pulse=2e-07 temp=-40.0 vdd=1.62: high=0.4957..0.49574, low=0.49565..0.49569, at_end=0.49567..0.4957, dl_error_mv=0.4748
+   dac_wake fs pulse=2e-07 temp=-40.0 vdd=1.98: high=0.49825..0.4983, low=0.49664..0.49664, at_end=0.49665..0.49665, dl_error_mv=1.1436
+   dac_wake fs pulse=2e-07 temp=85.0 vdd=1.62: high=0.36113..0.3612, low=0.35979..0.35985, at_end=0.35984..0.3599, dl_error_mv=1.0739
+   dac_wake fs pulse=2e-07 temp=85.0 vdd=1.98: high=0.36179..0.36189, low=0.36044..0.36046, at_end=0.36048..0.3605, dl_error_mv=1.479
 
 Every row that it judged is met.
 
@@ -286,35 +286,35 @@ Made by::
 
 It printed::
 
-   iq ss_cold_low_rc: i_high=-3.8104e-06, b_high=9.9804e-07, o_high=1.62, i_low=-4.0973e-06, b_low=9.9804e-07, o_low=-4.4701e-08, iq_ua=4.8084..5.0953, out_high_v=1.62, out_low_v=-4.4701e-08
-   iq ff_hot_high_rc: i_high=-4.3186e-06, b_high=1.0019e-06, o_high=1.98, i_low=-4.6137e-06, b_low=1.0019e-06, o_low=9.7656e-05, iq_ua=5.3205..5.6156, out_high_v=1.98, out_low_v=9.7656e-05
-   delay ss_cold_low_rc: coarse_trip=0.0005, trip_v=1e-05, tpd_us=1.0411..1.1763, tpd_rise_us=1.0411, tpd_fall_us=1.1763
-   delay ff_hot_high_rc: coarse_trip=-0.00050002, trip_v=-1.002e-05, tpd_us=1.0093..2.2152, tpd_rise_us=1.0093, tpd_fall_us=2.2152
-   servo ss_cold_low_rc: dc_gain_db=46.739, unity_hz=1.5667e+05, phase_at_unity=-122.61, loop_gain_db=46.739, unity_khz=156.67, phase_margin_deg=57.395
-   servo ff_hot_high_rc: dc_gain_db=45.828, unity_hz=1.0169e+05, phase_at_unity=-108.58, loop_gain_db=45.828, unity_khz=101.69, phase_margin_deg=71.42
-   offset_map ss_cold_low_rc temp=-40 vdd=1.62: sys_offset_mv=0.0039062, fold_gain=2754.1..6557.5, mirror_margin_mv=65.008..79.487, trip_above_x_mv=9.6024..23.955
-   offset_map ss_cold_low_rc temp=-40 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=3186..7592.7, mirror_margin_mv=68.854..84.457, trip_above_x_mv=-30.324..-12.585
-   offset_map ss_cold_low_rc temp=85 vdd=1.62: sys_offset_mv=0.0039062, fold_gain=5170.3..8372.9, mirror_margin_mv=107.02..221.91, trip_above_x_mv=18.56..30.072
-   offset_map ss_cold_low_rc temp=85 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=6285..11006, mirror_margin_mv=107.26..227.98, trip_above_x_mv=-39.774..-22.275
-   offset_map ff_hot_high_rc temp=-40 vdd=1.62: sys_offset_mv=-0.0039062..0.0039062, fold_gain=2646.2..8090.8, mirror_margin_mv=69.531..96.999, trip_above_x_mv=-10.927..30.89
-   offset_map ff_hot_high_rc temp=-40 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=2967.4..10463, mirror_margin_mv=69.55..101.19, trip_above_x_mv=-40.294..-11.376
-   offset_map ff_hot_high_rc temp=85 vdd=1.62: sys_offset_mv=-0.0039062, fold_gain=3894.7..8377.1, mirror_margin_mv=80.704..197.85, trip_above_x_mv=-31.557..-14.524
-   offset_map ff_hot_high_rc temp=85 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=4194..11014, mirror_margin_mv=80.637..202.26, trip_above_x_mv=-38.504..-14.232
-   dac_wake ss_cold_low_rc: high=0.48754..0.48774, low=0.48701..0.48734, at_end=0.48754..0.48774, dl_error_mv=1.1819
-   dac_wake ff_hot_high_rc: high=0.31939..0.31951, low=0.3183..0.31839, at_end=0.3188..0.31883, dl_error_mv=1.1933
-   powerup ss_cold_low_rc: end_us=5.604e-06, high=0.48702, low=0.48611, powerup_dl_error_mv=2.0857, fast_start_end_us=5.604
-   powerup ff_hot_high_rc: end_us=5.4712e-06, high=0.31935, low=0.31931, powerup_dl_error_mv=0.1816, fast_start_end_us=5.4712
-   row quiescent_current, met on the schematic: 5.615587 uA (at most 6) at ff_hot_high_rc; 4 values from 4.8084 to 5.6156
-   row delay, met on the schematic: 2.2152 us (at most 3) at ff_hot_high_rc; 4 values from 1.0093 to 2.2152
-   row servo_stability, met on the schematic: 57.3945 deg (at least 45) at ss_cold_low_rc; 2 values from 57.395 to 71.42
-   row delay_stretch, missed on the schematic: 2.2152 us (at most 1.5) at ff_hot_high_rc; 4 values from 1.0093 to 2.2152, 1 outside
+   iq ss_cold_low_rc: i_high=-3.8098e-06, b_high=9.9804e-07, o_high=1.62, i_low=-4.0967e-06, b_low=9.9804e-07, o_low=-4.561e-08, iq_ua=4.8079..5.0947, out_high_v=1.62, out_low_v=-4.561e-08
+   iq ff_hot_high_rc: i_high=-4.3179e-06, b_high=1.0019e-06, o_high=1.98, i_low=-4.6129e-06, b_low=1.0019e-06, o_low=9.7666e-05, iq_ua=5.3198..5.6148, out_high_v=1.98, out_low_v=9.7666e-05
+   delay ss_cold_low_rc: coarse_trip=0.0005, trip_v=1e-05, tpd_us=1.0507..1.2952, tpd_rise_us=1.0507, tpd_fall_us=1.2952
+   delay ff_hot_high_rc: coarse_trip=-0.00050002, trip_v=-1.002e-05, tpd_us=1.0135..2.4696, tpd_rise_us=1.0135, tpd_fall_us=2.4696
+   servo ss_cold_low_rc: dc_gain_db=46.726, unity_hz=1.4784e+05, phase_at_unity=-116.95, loop_gain_db=46.726, unity_khz=147.84, phase_margin_deg=63.047
+   servo ff_hot_high_rc: dc_gain_db=45.698, unity_hz=96309, phase_at_unity=-105.23, loop_gain_db=45.698, unity_khz=96.309, phase_margin_deg=74.771
+   offset_map ss_cold_low_rc temp=-40 vdd=1.62: sys_offset_mv=0.0039062, fold_gain=2757.2..6561.4, mirror_margin_mv=65.044..79.539, trip_above_x_mv=9.5092..23.807
+   offset_map ss_cold_low_rc temp=-40 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=3189.8..7594.9, mirror_margin_mv=68.891..84.512, trip_above_x_mv=-30.42..-12.659
+   offset_map ss_cold_low_rc temp=85 vdd=1.62: sys_offset_mv=0.0039062, fold_gain=5170..8372.5, mirror_margin_mv=107.03..221.91, trip_above_x_mv=18.528..30.016
+   offset_map ss_cold_low_rc temp=85 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=6285.1..11005, mirror_margin_mv=107.28..227.99, trip_above_x_mv=-39.799..-22.295
+   offset_map ff_hot_high_rc temp=-40 vdd=1.62: sys_offset_mv=-0.0039062..0.0039062, fold_gain=2649.1..8094.2, mirror_margin_mv=69.606..97.036, trip_above_x_mv=-10.99..30.802
+   offset_map ff_hot_high_rc temp=-40 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=2971..10468, mirror_margin_mv=69.63..101.23, trip_above_x_mv=-40.372..-11.418
+   offset_map ff_hot_high_rc temp=85 vdd=1.62: sys_offset_mv=-0.0039062, fold_gain=3893.4..8376.2, mirror_margin_mv=80.68..197.84, trip_above_x_mv=-31.534..-14.511
+   offset_map ff_hot_high_rc temp=85 vdd=1.98: sys_offset_mv=-0.0039062, fold_gain=4192.6..11012, mirror_margin_mv=80.612..202.24, trip_above_x_mv=-38.49..-14.222
+   dac_wake ss_cold_low_rc: high=0.48713..0.48714, low=0.48623..0.48624, at_end=0.48627..0.48629, dl_error_mv=0.8479
+   dac_wake ff_hot_high_rc: high=0.31786..0.31794, low=0.31641..0.31644, at_end=0.31644..0.31647, dl_error_mv=1.4127
+   powerup ss_cold_low_rc: end_us=6.2638e-06, high=0.48546, low=0.48522, powerup_dl_error_mv=1.8559, fast_start_end_us=6.2638
+   powerup ff_hot_high_rc: end_us=6.4914e-06, high=0.317, low=0.31695, powerup_dl_error_mv=0.8724, fast_start_end_us=6.4914
+   row quiescent_current, met on the schematic: 5.61481 uA (at most 6) at ff_hot_high_rc; 4 values from 4.8079 to 5.6148
+   row delay, met on the schematic: 2.4696 us (at most 3) at ff_hot_high_rc; 4 values from 1.0135 to 2.4696
+   row servo_stability, met on the schematic: 63.0465 deg (at least 45) at ss_cold_low_rc; 2 values from 63.047 to 74.771
+   row delay_stretch, missed on the schematic: 2.4696 us (at most 1.5) at ff_hot_high_rc; 4 values from 1.0135 to 2.4696, 1 outside
    row sys_offset_mv, met on the schematic: 0.00390625 mV (at least -0.5, at most 0.5) at ss_cold_low_rc temp=-40 vdd=1.62; 9 values from -0.0039062 to 0.0039062
-   row fold_gain, met on the schematic: 2646.24 (at least 1000) at ff_hot_high_rc temp=-40 vdd=1.62; 40 values from 2646.2 to 11014
-   row mirror_margin_mv, met on the schematic: 65.0081 mV (at least 50) at ss_cold_low_rc temp=-40 vdd=1.62; 40 values from 65.008 to 227.98
+   row fold_gain, met on the schematic: 2649.1 (at least 1000) at ff_hot_high_rc temp=-40 vdd=1.62; 40 values from 2649.1 to 11012
+   row mirror_margin_mv, met on the schematic: 65.0437 mV (at least 50) at ss_cold_low_rc temp=-40 vdd=1.62; 40 values from 65.044 to 227.99
 
 These lines report a row that is not met, or an error:
 
-- ``row delay_stretch, missed on the schematic: 2.2152 us (at most 1.5) at ff_hot_high_rc; 4 values from 1.0093 to 2.2152, 1 outside``
+- ``row delay_stretch, missed on the schematic: 2.4696 us (at most 1.5) at ff_hot_high_rc; 4 values from 1.0135 to 2.4696, 1 outside``
 
 DAC line after a 0.2 us PD pulse, passives
 ------------------------------------------
@@ -325,8 +325,8 @@ Made by::
 
 It printed::
 
-   dac_wake ss_cold_low_rc pulse=2e-07: high=0.48745..0.48763, low=0.48685..0.48717, at_end=0.48745..0.48763, dl_error_mv=1.3439
-   dac_wake ff_hot_high_rc pulse=2e-07: high=0.31924..0.31935, low=0.31819..0.31827, at_end=0.31873..0.31876, dl_error_mv=1.3088
+   dac_wake ss_cold_low_rc pulse=2e-07: high=0.4871..0.48711, low=0.48621..0.48622, at_end=0.48626..0.48626, dl_error_mv=0.8686
+   dac_wake ff_hot_high_rc pulse=2e-07: high=0.31774..0.31785, low=0.31639..0.3164, at_end=0.31643..0.31644, dl_error_mv=1.4244
 
 Every row that it judged is met.
 
@@ -353,12 +353,12 @@ Made by::
 
 It printed::
 
-   dac_step sf temp=27 vdd=1.8 mismatch: step_mv=0.67109..0.85693(sigma 0.0525), dnl_msb_lsb=-0.12141..0.12299(sigma 0.0573)
-   dac_step fs temp=27 vdd=1.8 mismatch: step_mv=0.65004..0.83496(sigma 0.0516), dnl_msb_lsb=-0.12395..0.12431(sigma 0.0577)
-   row trim_step, missed: 0.856926 mV (at least 0.65, at most 0.85) at sf temp=27 vdd=1.8 sample 4; 40 values from 0.65004 to 0.85693, 2 outside
-   row trim_step_corners, missed: 0.856926 mV (at least 0.65, at most 0.85) at sf temp=27 vdd=1.8 sample 4; 40 values from 0.65004 to 0.85693, 2 outside
+   dac_step sf temp=27 vdd=1.8 mismatch: step_mv=0.73334..0.81299(sigma 0.0242), dnl_msb_lsb=-0.041262..0.045192(sigma 0.0237)
+   dac_step fs temp=27 vdd=1.8 mismatch: step_mv=0.72052..0.79651(sigma 0.0227), dnl_msb_lsb=-0.039405..0.043995(sigma 0.0234)
+   dac_step sf temp=27 vdd=1.8: step_mv=0.76263, dnl_msb_lsb=-0.0012005
+   dac_step fs temp=27 vdd=1.8: step_mv=0.7489, dnl_msb_lsb=4.6735e-08
+   row trim_step, met: 0.81299 mV (at least 0.65, at most 0.85) at sf temp=27 vdd=1.8 sample 6; 40 values from 0.72052 to 0.81299
+   row trim_step_corners, met: 0.81299 mV (at least 0.65, at most 0.85) at sf temp=27 vdd=1.8 sample 6; 40 values from 0.72052 to 0.81299
+   row trim_step_process, met: 0.762635 mV (at least 0.69, at most 0.81) at sf temp=27 vdd=1.8; 2 values from 0.7489 to 0.76263
 
-These lines report a row that is not met, or an error:
-
-- ``row trim_step, missed: 0.856926 mV (at least 0.65, at most 0.85) at sf temp=27 vdd=1.8 sample 4; 40 values from 0.65004 to 0.85693, 2 outside``
-- ``row trim_step_corners, missed: 0.856926 mV (at least 0.65, at most 0.85) at sf temp=27 vdd=1.8 sample 4; 40 values from 0.65004 to 0.85693, 2 outside``
+Every row that it judged is met.

@@ -313,12 +313,13 @@ degrees, 2.87 mV and 4.81 us at ss_cold.
 
 The layout draws each slot of the unit array as two finger rows, with one
 2/16 cell of a unit in each, and each 2/8 reference cell centred in its
-slot beside a 2/16 dummy (layout/core.py). On the extracted core the step
-spreads by 3.5 % sigma and every one of 60 samples lies within 0.65 to
-0.85 mV: 0.703 to 0.810 mV at tt, 0.722 to 0.829 mV at ss_cold and 0.686
-to 0.791 mV at ff_hot (``signoff sim signoff/core.toml dac_step --corner
-C``, C each of tt, ss_cold and ff_hot). The DAC line then failed at ss_cold
-on the extracted core; note 20 gives the cause and the fix.
+slot beside a 2/16 dummy (layout/core.py). On the extracted core of this
+version the step spreads by 3.1 % sigma and every one of 60 samples lies
+within 0.65 to 0.85 mV: 0.722 to 0.798 mV at tt, 0.740 to 0.818 mV at
+ss_cold and 0.705 to 0.780 mV at ff_hot (``signoff sim signoff/core.toml
+dac_step``). The first drawing gave 3.5 % and the DAC line then failed at
+ss_cold on the extracted core. Notes 20 and 21 give the two failures met
+on the way, with their fixes.
 
 20 Servo tail starved by its own input pair
 -------------------------------------------

@@ -288,9 +288,10 @@ Status "covered" means that the named row runs in CI and is met.
      - serious
      - cmp_dacstart and cmp_dacservo split out; the servo drives DL from
        the reference units' own drain DR with the diode switch open.
-     - servo_stability row (58.1 to 71.7 degrees); project row
-       dac_line_settled, 20 samples at tt and ss_cold (at most 2.14 mV);
-       wakeup_trimmed with 20 samples.
+     - servo_stability row (63.0 to 75.3 degrees); project row
+       dac_line_settled, 20 samples at tt and ss_cold (at most 1.84 mV);
+       wakeup_trimmed with 20 samples (at most 4.58 us), all from the CI
+       run of 5fe7177 on the extracted core.
      - covered
    * - DR-25
      - The planned offset map costs 36 CPU-minutes a run and has no row.
@@ -306,9 +307,9 @@ Status "covered" means that the named row runs in CI and is met.
        W/L 2/16 cells in parallel, drawn in two finger rows of the array
        (design failures, notes 16, 17, 19 and 20).
      - trim_step (tt) and trim_step_corners (ss_cold, ff_hot) on the
-       extracted core: spread 3.5 % sigma against the 4 % target, 0.686 to
-       0.829 mV over 60 samples (``signoff sim signoff/core.toml dac_step
-       --corner C`` at each of the three corners).
+       extracted core: spread 3.1 % sigma against the 4 % target, 0.705 to
+       0.818 mV over 60 samples (``signoff sim signoff/core.toml
+       dac_step``).
      - covered
    * - DR-27
      - A power-up with PD held low never runs the fast start.
@@ -346,15 +347,16 @@ core was drawn. The cases below were found while building them. Status
      - Test or run
      - Status
    * - M-1
-     - The bit weights do not add exactly. A part that trims to code 13
-       sits 0.155 mV from the model's sum of its weights, because the MSB's
+     - The bit weights do not add exactly. In the CI run of 5fe7177 the
+       worst sample sits 0.175 mV from the model's sum of its weights (an
+       earlier version gave 0.155 mV at code 13), because the MSB's
        weight is taken with the input 12 mV from balance, where the pairs
        have compressed by about 1 %.
      - minor
      - None. The error is inside the 0.4 mV of the specification's model
        row, and a part's own code is never predicted by the model in
        production.
-     - model_agreement (worst 0.155 mV over 20 samples at tt)
+     - model_agreement (worst 0.175 mV over 20 samples at tt)
      - covered
    * - M-2
      - The trim step drifts by -29.3 % at -40 C and +28.9 % at 85 C at tt

@@ -93,7 +93,7 @@ timers' length (tested with a 2 us ramp), and after a 10 us ramp DL was
 ## 3 Results
 
 The figures below come from the specification check of the 8-core CI run
-of commit ef6408f (`signoff run signoff/comparator.toml` and `signoff run
+of commit 5fe7177 (`signoff run signoff/comparator.toml` and `signoff run
 signoff/core.toml` in `.ci/run` on a fresh clone; their tables are
 `build/signoff/NAME/spec/table.md`). The datasheet, `doc/datasheet.rst`,
 gives every row at each corner from the same run, with the other figures of
@@ -104,31 +104,31 @@ schematic". The trim step rows run on the extracted core alone.
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
-| quiescent_current | 6 uA | 5.34 uA | tt, both output states | extracted core |
-| delay | 3 us | 2.37 us (falling edge, ss_hot) | every corner, both edges | extracted core |
-| offset_untrimmed | 10 mV either sign | -3.61 to +3.47 mV | 20 samples at tt, ss_cold, ff_hot, 27 C | extracted core |
+| quiescent_current | 6 uA | 5.33 uA | tt, both output states | extracted core |
+| delay | 3 us | 2.66 us (falling edge, ss_hot) | every corner, both edges | extracted core |
+| offset_untrimmed | 10 mV either sign | -5.27 to +2.41 mV | 20 samples at tt, ss_cold, ff_hot, 27 C | extracted core |
 | offset_trimmed | 1.5 mV | 0.35 mV | 20 samples at tt | extracted core |
-| offset_trimmed_corners | 5 mV | 1.85 mV | 20 samples at every corner, 3 common modes | extracted core |
-| wakeup | 5 us | 3.71 us | ss_cold | extracted core |
-| model_agreement | 0.4 mV | 0.155 mV | 20 samples at tt | model against extracted core |
+| offset_trimmed_corners | 5 mV | 2.07 mV | 20 samples at every corner, 3 common modes | extracted core |
+| wakeup | 5 us | 3.70 us | ss_cold | extracted core |
+| model_agreement | 0.4 mV | 0.175 mV | 20 samples at tt | model against extracted core |
 | function_typical, function_corners | 0 errors | 0 | tt, every corner | extracted core |
-| servo_stability | at least 45 degrees | 57.4 degrees | every corner | extracted core |
+| servo_stability | at least 45 degrees | 63.0 degrees | every corner | extracted core |
 | logic_bench | 0 failures | 0 | Icarus, 3042 model cases | RTL and model |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL |
 | logic_route | 0 violations | 0 | stock OpenROAD flow, sky130hd | routed logic |
 | logic_setup_slack, logic_hold_slack | at least 0 ns | 159997.4 ns, 0.154 ns | slow and fast Liberty, 5 % derate | routed logic |
-| delay_stretch (stretch) | 1.5 us | missed, 2.37 us | every corner; missed on the falling edge at tt, ss_hot and ff_hot | extracted core |
+| delay_stretch (stretch) | 1.5 us | missed, 2.66 us | every corner; missed on the falling edge at tt, ss_hot and ff_hot | extracted core |
 | trim_yield (stretch) | at least 99 % | 100 % | 1000 draws at tt | model |
-| core_area (reported) | none | 23024 um2 | bounding box | layout |
-| trim_step | 0.65 to 0.85 mV | 0.656 to 0.839 mV | 20 samples at tt | extracted core alone |
-| trim_step_corners (project row) | 0.65 to 0.85 mV | missed, 0.642 to 0.858 mV, 3 of 40 outside | 20 samples at ss_cold and ff_hot | extracted core alone |
-| trim_step_process (project row) | 0.69 to 0.81 mV | 0.730 to 0.762 mV | tt, ss_cold, ff_hot at 1.8 V and 27 C, no mismatch | extracted core alone |
-| wakeup_trimmed (project row) | 5 us | 4.33 us | 20 samples at tt and ss_cold, codes 0 and 31 at 5 mV | extracted core |
-| dac_line_settled (project row) | 4 mV | 2.16 mV | 20 samples at tt and ss_cold | extracted core |
+| core_area (reported) | none | 51743 um2 | bounding box | layout |
+| trim_step | 0.65 to 0.85 mV | 0.722 to 0.798 mV | 20 samples at tt | extracted core alone |
+| trim_step_corners (project row) | 0.65 to 0.85 mV | 0.705 to 0.818 mV | 20 samples at ss_cold and ff_hot | extracted core alone |
+| trim_step_process (project row) | 0.69 to 0.81 mV | 0.732 to 0.768 mV | tt, ss_cold, ff_hot at 1.8 V and 27 C, no mismatch | extracted core alone |
+| wakeup_trimmed (project row) | 5 us | 4.58 us | 20 samples at tt and ss_cold, codes 0 and 31 at 5 mV | extracted core |
+| dac_line_settled (project row) | 4 mV | 1.84 mV | 20 samples at tt and ss_cold | extracted core |
 | sys_offset_mv (project row) | 0.5 mV either sign | within 0.004 mV (the bisection's resolution) | every corner at 1.62 and 1.98 V, -40 and 85 C, five common modes | extracted core |
-| fold_gain (project row) | at least 1000 | 2646 | as sys_offset_mv | extracted core |
+| fold_gain (project row) | at least 1000 | 2649 | as sys_offset_mv | extracted core |
 | mirror_margin_mv (project row) | at least 50 mV | 65.0 mV | as sys_offset_mv | extracted core |
-| input_noise (project row) | 150 uV rms | 29.7 uV (ff_hot), 24.5 uV at tt | every corner, estimate from .noise | extracted core |
+| input_noise (project row) | 150 uV rms | 29.6 uV (ff_hot), 24.5 uV at tt | every corner, estimate from .noise | extracted core |
 
 The common_mode bench has no row, and probes devices by their schematic
 names, so it runs on the schematic core
@@ -141,7 +141,7 @@ Rows and parts not met or not built are listed, with their reasons, in
 `signoff/pending`, which CI prints. The comparator's run ends in SIGNOFF
 OPEN because one planted fault, pmos_pair_swapped, edits the schematic of
 cmp_input, which the rows no longer simulate, so it is not caught. The
-core's run ends in SIGNOFF OPEN on trim_step_corners.
+core's run ends in SIGNOFF PASS.
 
 ## 4 Sign-off
 
@@ -181,9 +181,9 @@ not, each with the commands that made it.
 
 | Command | Record |
 |---|---|
-| `make offset-map` | `doc/offset_map.rst` and `doc/offset_map.csv`: offset at code 16, the summing stage's gain and its sources' margin over 0.1 V to VDD - 0.1 V, 1.62 to 1.98 V and -40 to 85 C at the four corners, on the extracted core. Every point is within the bisection's 7.8 uV, the least gain is 2646 and the least margin 65.0 mV |
+| `make offset-map` | `doc/offset_map.rst` and `doc/offset_map.csv`: offset at code 16, the summing stage's gain and its sources' margin over 0.1 V to VDD - 0.1 V, 1.62 to 1.98 V and -40 to 85 C at the four corners, on the extracted core. Run on commit 5fe7177 (408 s on three cores). Every point is within the bisection's 7.8 uV, the least gain is 2649 and the least margin 65.0 mV |
 | `make long-record` | `doc/long_record.rst`: offset before trim over 200 samples and after trim over 100, at tt, ss_cold and ff_hot. The committed record was run on commit 622da8b, whose circuits and benches equal this version's; its two `signoff sim` commands ran side by side in two clones and the record was written from their values. Offset before trim: sigma 1.36 to 1.75 mV, worst 4.87 mV (ff_hot). After trim at the trim condition: worst 0.45 mV; across corners and common modes: worst 2.15 mV. No sample misses a limit |
-| `make crossings` | `doc/crossings_record.rst`: the shortest bench of each block at the crossings of the ranges (slow and cold at 1.98 V, fast and cold, fast and hot at 1.62 V, sf and fs, the passives' opposite corners), a 0.2 us PD pulse, and the trim step at sf and fs |
+| `make crossings` | `doc/crossings_record.rst`: the shortest bench of each block at the crossings of the ranges (slow and cold at 1.98 V, fast and cold, fast and hot at 1.62 V, sf and fs, the passives' opposite corners), a 0.2 us PD pulse, and the trim step at sf and fs. Run on commit 5fe7177 (1218 s on three cores). Every row is met but the stretch delay, which reaches 2.73 us at sf, 85 C and 1.98 V, where delay itself is met with 0.27 us to spare. The trim step at sf and fs lies within 0.721 to 0.813 mV over 40 samples |
 
 The production trim procedure is `doc/trim_procedure.rst`. The
 datasheet's plots are in `doc/plots/`, where `doc/plots/README.rst` names
@@ -199,9 +199,13 @@ corner, from that run's values. `make source-impedance` runs the trim search thr
 for the procedure's limit on the tester's source impedance (about 15
 minutes on two cores).
 
-A whole run of `.ci/run` on a fresh clone of commit ef6408f took 1471 s on
-8 cores with nothing else running, and ended with rc 0, the comparator and
-the core in SIGNOFF OPEN. The commits after it change only documents and
-the reasons in `signoff/pending`. A two-core run, `SIGNOFF_FLAGS="-j 2"
-taskset -c 0,1 bash .ci/run`, took 1709 s on an earlier version and was not
-repeated on this one.
+A whole run of `.ci/run` on a fresh clone of commit 5fe7177 took 1788 s on
+8 cores with nothing else running, and ended with rc 0, the comparator in
+SIGNOFF OPEN and the core in SIGNOFF PASS. That is 12 s inside the half
+hour that CI is allowed. The comparator's rows took 1465 s of it, and the
+offset bench alone used about 40 % of their CPU time, because every point
+of its DC sweeps falls back to gmin stepping. An earlier version, with half
+the DAC's unit cells, took 1471 s. The commits after 5fe7177 change only
+documents. A two-core run, `SIGNOFF_FLAGS="-j 2" taskset -c 0,1 bash
+.ci/run`, took 1709 s on an earlier version and was not repeated on this
+one.
