@@ -176,7 +176,7 @@ The macro is specified over the conditions below.
 
 The benches drive INP and INN through 1 kOhm with 10 ns edges and feed
 IBIAS from a PMOS mirror. The input capacitance at the trim condition is
-0.59 to 0.76 pF at 100 kHz over tt, ss and ff (``make
+0.60 to 0.88 pF at 100 kHz over tt, ss and ff (``make
 source-impedance``), and the search ends on the same code through 10 MOhm
 as through 1 kOhm in 20 samples at tt. PD must be held high while VDD ramps up. The DAC
 line's fast start runs at a power-up with PD low only when the supply ramp
@@ -312,12 +312,15 @@ below.
      - Value
      - Source and run
    * - Step without mismatch, tt / ss / ff
-     - 0.745 / 0.762 / 0.730 mV
-     - extracted core, ``signoff sim signoff/core.toml dac_step --corner
-       tt,ss_cold,ff_hot --samples 0 --at vdd=1.8 --at temp=27``
+     - 0.750 / 0.768 / 0.732 mV
+     - extracted core, CI row trim_step_process
    * - Step over 20 samples, tt
-     - 0.656 to 0.839 mV
-     - extracted core, CI row trim_step
+     - 0.722 to 0.798 mV
+     - extracted core, ``signoff sim signoff/core.toml dac_step``, CI row
+       trim_step
+   * - Step over 20 samples, ss_cold / ff_hot
+     - 0.740 to 0.818 mV / 0.705 to 0.780 mV
+     - same bench, CI row trim_step_corners
    * - Mean step over all 31 units, sigma
      - 2.1 %
      - model bench, 20 samples at tt (``signoff sim
@@ -326,17 +329,17 @@ below.
      - 2.3 % of a step
      - same run
    * - Step at -40 C / 85 C relative to 27 C, tt
-     - 0.707 / 1.289
-     - model bench at tt, no mismatch
+     - 0.718 / 1.280
+     - model bench at tt, no mismatch (``signoff sim
+       signoff/comparator.toml model --corner tt --samples 0``)
    * - Same, ss / ff at 1.8 V
-     - 0.721 / 1.288, 0.698 / 1.284
+     - 0.730 / 1.277, 0.703 / 1.279
      - ``signoff sim signoff/comparator.toml model --corner
        ss_cold,ff_hot --samples 0 --at temp=27 --at vdd=1.8``
 
-The step at the MSB transition spreads by 6.9 % sigma over 60 samples at
-three corners (CI rows trim_step and trim_step_corners), because it
-compares 16 units with 14. Three of 40 samples
-at ss_cold and ff_hot fall outside 0.65 to 0.85 mV (section 10).
+The step at the MSB transition spreads by 3.1 % sigma over the 60 samples
+of the three corners, because it compares 16 units with 14. Every one of
+the 60 lies within 0.65 to 0.85 mV.
 
 The trimmed offsets of 20 samples at tt, at 0.9 V and the largest of the
 three common modes, are plotted below (``make trim-offsets``).
@@ -346,11 +349,11 @@ three common modes, are plotted below (``make trim-offsets``).
 
    Offset after trim, 20 samples at tt.
 
-The step drifts with temperature by about -29 % at -40 C and +29 % at 85 C,
+The step drifts with temperature by about -28 % at -40 C and +28 % at 85 C,
 because the unit current follows IBIAS while the pairs' gm falls with
-temperature. A part trimmed 5 codes from 16 therefore moves by about 1.1 mV
-at either temperature end. The trimmed offset at every corner and common
-mode stays within 1.85 mV (CI row offset_trimmed_corners).
+temperature. A part trimmed 5 codes from 16 therefore moves by about
+1.05 mV at either temperature end. The trimmed offset at every corner and
+common mode stays within 1.85 mV (CI row offset_trimmed_corners).
 
 7 Power-down and wake-up
 ------------------------
@@ -385,7 +388,7 @@ settled (HOLD).
      - 0.74 mV worst
      - crossings record
    * - DL after a 2 us supply ramp with PD low, tt / ss_cold
-     - 0.39 / 2.09 mV
+     - 0.77 / 1.86 mV
      - extracted core, ``signoff sim signoff/comparator.toml powerup
        --corner tt,ss_cold --samples 0``
 
@@ -490,8 +493,10 @@ The noise figures come from ``signoff sim signoff/comparator.toml noise
 --corner C`` at each corner, and the same deck gives the CI row
 input_noise.
 
-The delay against overdrive at tt, 0.9 V, from ``signoff sim
-signoff/comparator.toml overdrive --corner tt``, is listed below.
+The delay against overdrive at tt, 0.9 V, without mismatch, is listed
+below (``make overdrive-delay``, which runs ``signoff sim
+signoff/comparator.toml overdrive --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0``).
 
 .. list-table::
    :header-rows: 1
@@ -504,22 +509,22 @@ signoff/comparator.toml overdrive --corner tt``, is listed below.
      - 20
      - 50
    * - Rising (us)
-     - 3.23
-     - 1.79
+     - 3.25
+     - 1.80
      - 1.18
      - 0.81
      - 0.54
    * - Falling (us)
-     - 5.24
-     - 2.87
-     - 1.80
-     - 1.13
-     - 0.63
+     - 5.82
+     - 3.19
+     - 1.99
+     - 1.24
+     - 0.69
 
-The fit gives t0 = 0.454 us and q = 6.17 mV us on the rising edge, and
-t0 = 0.471 us and q = 10.97 mV us on the falling edge, within 13.8 % of
-every point. The delay at every corner is plotted below with its fit
-(``make overdrive-delay``).
+The fit gives t0 = 0.456 us and q = 6.19 mV us on the rising edge, and
+t0 = 0.510 us and q = 12.23 mV us on the falling edge, within 13.9 % of
+every point. The delay at every corner is plotted below with its fit, which
+is within 14.4 % of every point at every corner (same run).
 
 .. figure:: plots/overdrive.png
    :width: 80 %
@@ -545,7 +550,7 @@ signoff/core.toml).
      - Value
      - Source
    * - Core area (bounding box)
-     - 23024 um2
+     - 51743 um2
      - drawn layout, CI
    * - Wiring capacitance of the core
      - 1644 fF
@@ -575,13 +580,8 @@ The figures below miss a target, or are met only under a condition.
    * - Item
      - Figure
      - Status
-   * - Trim step at ss_cold and ff_hot, 20 samples each
-     - 0.642 to 0.858 mV, 3 of 40 outside 0.65 to 0.85 mV
-     - open. The unit cells set the spread at the MSB transition, and
-       larger units slowed the DAC line past its rows in three recorded
-       attempts.
-   * - Same at sf and fs
-     - 0.650 to 0.857 mV, 2 of 40 outside
+   * - Trim step at sf and fs, 20 samples each
+     - 0.650 to 0.857 mV, 2 of 40 outside 0.65 to 0.85 mV
      - open, crossings record
    * - Delay at 10 mV, stretch target 1.5 us
      - 2.37 us, falling edge at ss_hot
@@ -593,5 +593,5 @@ The figures below miss a target, or are met only under a condition.
      - DL 17.5 mV off after a 10 us ramp at tt
      - PD must be high while VDD ramps.
    * - Step drift with temperature
-     - -29 % at -40 C, +29 % at 85 C
+     - -28 % at -40 C, +28 % at 85 C
      - inside offset_trimmed_corners (1.85 mV of 5 mV)

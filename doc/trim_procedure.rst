@@ -39,16 +39,17 @@ input, with the results in the table below (20 mismatch samples at tt,
 Source         Codes against 1 kOhm    Offset after trim     Largest offset over
                                        at 0.9 V              three common modes
 =============  ======================  ====================  ===================
-1 kOhm         (reference)             0.01 to 0.35 mV       0.15 to 1.31 mV
-10 MOhm        all 20 equal            0.01 to 0.35 mV       0.15 to 1.31 mV
-100 MOhm       7 of 20 one code away   0.01 to 0.75 mV       0.15 to 1.95 mV
+1 kOhm         (reference)             0.01 to 0.35 mV       0.05 to 1.65 mV
+10 MOhm        all 20 equal            0.01 to 0.35 mV       0.05 to 1.65 mV
+100 MOhm       5 of 20 one code away   0.01 to 0.73 mV       0.05 to 1.71 mV
 =============  ======================  ====================  ===================
 
-Each input presents 0.59 pF to 0.76 pF at 100 kHz and 0.68 pF to 0.70 pF
+Each input presents 0.60 pF to 0.88 pF at 100 kHz and 0.68 pF to 0.70 pF
 at 1 MHz at the trim condition (tt, ss and ff), so 10 MOhm gives a time
-constant near 7 us against the 200 us that each trial is given. The
-tester's own capacitance at the pins adds to the macro's, so the source
-impedance times the whole capacitance on each pin must stay within 7 us.
+constant of at most 8.8 us against the 200 us that each trial is given.
+The tester's own capacitance at the pins adds to the macro's, so the
+source impedance times the whole capacitance on each pin must stay within
+8.8 us.
 The SKY130 models have gate current switched off (igcmod and igbmod are
 0), so gate leakage is not covered by these runs.
 
@@ -166,8 +167,9 @@ INP - INN      OUT
 A part that passes both has a trimmed offset within the specification's
 1.5 mV at the trim condition. The overdrive bench's fit puts the delay at
 1 mV overdrive, which a part trimmed to 0.5 mV sees in the check, near
-11 us at tt and at most 15.3 us at any corner. That is well within the
-clock period, although 1 mV lies below the fit's range of 2 mV to 50 mV.
+12.7 us at tt and at most 17.2 us at any corner (``make
+overdrive-delay``). That is well within the clock period, although 1 mV
+lies below the fit's range of 2 mV to 50 mV.
 
 6 Rejects
 ---------
@@ -198,9 +200,9 @@ with its inputs through 1 kOhm. Its results over 20 mismatch samples at tt
 =========================================  ===================
 Figure                                     Result
 =========================================  ===================
-Codes found                                13 to 20
+Codes found                                11 to 19
 Offset after trim at 0.9 V                 0.01 to 0.35 mV
-Largest offset over 0.1 V, 0.9 V, 1.7 V    0.15 to 1.31 mV
+Largest offset over 0.1 V, 0.9 V, 1.7 V    0.05 to 1.65 mV
 =========================================  ===================
 
 The distribution of these offsets is plotted in the datasheet's trimmed
