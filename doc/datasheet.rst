@@ -15,7 +15,7 @@ trimmed once in production, at 0.9 V common mode, 1.8 V and 27 C, to within
 One tail current feeds a PMOS input pair and is handed to an NMOS pair by a
 current switch as the common mode rises. The switch's gate sits one PMOS
 diode below VDD, so the 50/50 point tracks the PMOS pair and lies at the
-trim common mode (0.895 V at tt). Trimming there nulls the mean of the two
+trim common mode (0.894 V at tt). Trimming there nulls the mean of the two
 pairs' offsets and the summing stage's offset together. Both pairs fold
 into a folded-cascode summing stage whose output OUTS is compared with the
 mirror's diode X by a small pair and driven rail to rail. The trim DAC
@@ -240,10 +240,10 @@ Typical values at tt, 1.8 V and 27 C, are listed below.
      - 5.06 / 5.34 uA
      - extracted core, CI row quiescent_current
    * - Delay at 10 mV overdrive, rising / falling
-     - 1.18 / 1.80 us
+     - 1.18 / 1.99 us
      - extracted core, CI row delay
    * - Offset before trim at 0.9 V, sigma of 20 samples
-     - 1.24 mV
+     - 1.43 mV
      - extracted core, model bench in CI (raw offset at code 16)
    * - Offset after trim at the trim condition, worst of 20 samples
      - 0.35 mV
@@ -322,11 +322,11 @@ below.
      - 0.740 to 0.818 mV / 0.705 to 0.780 mV
      - same bench, CI row trim_step_corners
    * - Mean step over all 31 units, sigma
-     - 2.1 %
+     - 2.6 %
      - model bench, 20 samples at tt (``signoff sim
        signoff/comparator.toml model --corner tt``)
    * - Bit 0 weight, sigma
-     - 2.3 % of a step
+     - 1.4 % of a step
      - same run
    * - Step at -40 C / 85 C relative to 27 C, tt
      - 0.718 / 1.280
@@ -353,7 +353,7 @@ The step drifts with temperature by about -28 % at -40 C and +28 % at 85 C,
 because the unit current follows IBIAS while the pairs' gm falls with
 temperature. A part trimmed 5 codes from 16 therefore moves by about
 1.05 mV at either temperature end. The trimmed offset at every corner and
-common mode stays within 1.85 mV (CI row offset_trimmed_corners).
+common mode stays within 2.07 mV (CI row offset_trimmed_corners).
 
 7 Power-down and wake-up
 ------------------------
@@ -373,20 +373,20 @@ settled (HOLD).
      - Value
      - Source and run
    * - Wake-up to a valid decision at 20 mV, ss_cold
-     - 3.71 us
+     - 3.70 us
      - extracted core, CI row wakeup
    * - Wake-up at 5 mV, codes 0 and 31, 20 samples at tt and ss_cold
-     - 4.33 us worst
+     - 4.58 us worst
      - extracted core, CI row wakeup_trimmed
    * - DL within its own final level, 5 us after PD falls
-     - 2.16 mV worst
+     - 1.84 mV worst
      - extracted core, CI row dac_line_settled
    * - Phase margin of the DAC line servo
-     - 57.4 degrees worst (ss_cold)
+     - 63.0 degrees worst (ss_cold)
      - extracted core, CI row servo_stability
    * - DL after a 0.2 us PD pulse
-     - 0.74 mV worst
-     - crossings record
+     - 1.48 mV worst (fs, 85 C, 1.98 V)
+     - crossings record, run on commit 5fe7177
    * - DL after a 2 us supply ramp with PD low, tt / ss_cold
      - 0.77 / 1.86 mV
      - extracted core, ``signoff sim signoff/comparator.toml powerup
@@ -428,25 +428,25 @@ run that made them.
      - Value
      - Source and run
    * - Model against transistors after trim
-     - 0.155 mV worst (limit 0.4)
+     - 0.175 mV worst (limit 0.4)
      - model bench, 20 samples at tt, CI row model_agreement
    * - Codes chosen by the transistors / by the model
-     - 13 to 20 / 13 to 20
+     - 11 to 19 / 11 to 19
      - same run
    * - Trim yield to 1.5 mV
      - 100 % of 1000 draws
      - yield bench, CI row trim_yield
    * - Residual after trim, sigma / worst
-     - 0.224 / 0.591 mV
+     - 0.211 / 0.431 mV
      - same run
    * - Raw offset, mean / sigma
-     - 0.29 / 1.16 mV
+     - -0.08 / 1.27 mV
      - 20 block simulations of seeds 101 to 120 in the yield bench
    * - Mean step over the whole range, mean / sigma
-     - 0.749 mV / 2.56 %
+     - 0.753 mV / 2.01 %
      - same
    * - Unit sigma, from bit 0's weight over the mean step
-     - 2.5 %
+     - 1.0 %
      - same
 
 The model's worst disagreement comes from the pairs' large-signal
@@ -456,8 +456,8 @@ balance, where the pairs give about 1 % less current for a given input.
 Input noise is an estimate from .noise at the DC trip point, because
 ngspice has no periodic noise analysis. It is integrated over the summing
 output's own noise bandwidth, from 0.1 Hz, with only the kit's transistors
-making noise. Most of it is the fold's NMOS mirror (61 % of the power) and
-PMOS sources (20 %), mostly 1/f.
+making noise. Most of it is 1/f noise, with 1850 nV/rtHz at 10 Hz against
+170 nV/rtHz at 10 kHz at tt.
 
 .. list-table::
    :header-rows: 1
@@ -469,29 +469,29 @@ PMOS sources (20 %), mostly 1/f.
      - At 10 Hz (nV/rtHz)
      - At 10 kHz (nV/rtHz)
    * - tt
-     - 24.55
-     - 7489
-     - 1852
+     - 24.46
+     - 7370
+     - 1850
      - 170.3
    * - ss_cold
-     - 23.73
-     - 12497
-     - 1651
-     - 142.7
+     - 23.62
+     - 12265
+     - 1649
+     - 142.6
    * - ss_hot
-     - 25.66
-     - 6643
-     - 1932
-     - 191.2
+     - 25.52
+     - 6476
+     - 1930
+     - 191.1
    * - ff_hot
-     - 29.66
-     - 8314
-     - 2212
-     - 199.0
+     - 29.59
+     - 8227
+     - 2210
+     - 198.9
 
-The noise figures come from ``signoff sim signoff/comparator.toml noise
---corner C`` at each corner, and the same deck gives the CI row
-input_noise.
+The noise figures come from the noise bench at each corner in the CI run
+of commit 5fe7177, which gives the CI row input_noise. Alone it runs as
+``signoff sim signoff/comparator.toml noise --corner C``.
 
 The delay against overdrive at tt, 0.9 V, without mismatch, is listed
 below (``make overdrive-delay``, which runs ``signoff sim
@@ -553,7 +553,7 @@ signoff/core.toml).
      - 51743 um2
      - drawn layout, CI
    * - Wiring capacitance of the core
-     - 1644 fF
+     - 2201 fF
      - extraction, CI
 
 .. figure:: core_layout.png
@@ -580,18 +580,18 @@ The figures below miss a target, or are met only under a condition.
    * - Item
      - Figure
      - Status
-   * - Trim step at sf and fs, 20 samples each
-     - 0.650 to 0.857 mV, 2 of 40 outside 0.65 to 0.85 mV
-     - open, crossings record
    * - Delay at 10 mV, stretch target 1.5 us
-     - 2.37 us, falling edge at ss_hot
-     - missed. The drawn core adds 56 to 78 fF on the summing nodes.
+     - 2.66 us, falling edge at ss_hot
+     - missed. The bit lines' wiring (30 to 147 fF a line) loads the
+       summing nodes through the steering switches.
    * - gm_total across the input range
-     - 20.4 % spread at tt, against 15 %
+     - 20.1 % spread at tt, against 15 %
      - not a row. The trimmed offset at every common mode is met.
    * - Power-up with PD low
-     - DL 17.5 mV off after a 10 us ramp at tt
-     - PD must be high while VDD ramps.
+     - only a 2 us ramp is characterised
+     - PD must be high while VDD ramps. The powerup bench ends 10 us after
+       the ramp starts, so with a 10 us ramp it finds no end of the fast
+       start and measures nothing.
    * - Step drift with temperature
      - -28 % at -40 C, +28 % at 85 C
-     - inside offset_trimmed_corners (1.85 mV of 5 mV)
+     - inside offset_trimmed_corners (2.07 mV of 5 mV)

@@ -359,15 +359,16 @@ core was drawn. The cases below were found while building them. Status
      - model_agreement (worst 0.175 mV over 20 samples at tt)
      - covered
    * - M-2
-     - The trim step drifts by -29.3 % at -40 C and +28.9 % at 85 C at tt
-       (-28.0 % and +28.8 % at ss, -30.2 % and +28.4 % at ff, 1.8 V),
+     - The trim step drifts by -28.2 % at -40 C and +28.0 % at 85 C at tt
+       (-27.0 % and +27.7 % at ss, -29.7 % and +27.9 % at ff, 1.8 V; model
+       bench without mismatch on commit 5fe7177),
        against the -10.5 % to +11.9 % of the first cut and the -18.5 % of
        DR-28. The unit current is a fixed share of the tail, set by IBIAS,
        which the benches hold constant over temperature, while the pairs'
        gm in weak inversion falls as temperature rises.
      - minor
      - None in this version. The model takes the drift from its bench.
-       A part trimmed 5 codes from 16 moves by about 1.1 mV at either
+       A part trimmed 5 codes from 16 moves by about 1.05 mV at either
        temperature end.
      - model bench; offset_trimmed_corners (every corner, three common
        modes)

@@ -67,10 +67,10 @@ has been low for 5 us, the specification's wake-up limit.
 ==================  ===========================================  ==========  ======
 Row                 Condition                                    Worst       Limit
 ==================  ===========================================  ==========  ======
-wakeup              20 mV overdrive, ss_cold                     3.71 us     5 us
-wakeup_trimmed      5 mV, codes 0 and 31, 20 samples at tt and   4.33 us     5 us
+wakeup              20 mV overdrive, ss_cold                     3.70 us     5 us
+wakeup_trimmed      5 mV, codes 0 and 31, 20 samples at tt and   4.58 us     5 us
                     ss_cold
-dac_line_settled    DAC line 5 us after PD falls, 20 samples     2.16 mV     4 mV
+dac_line_settled    DAC line 5 us after PD falls, 20 samples     1.84 mV     4 mV
                     at tt and ss_cold
 ==================  ===========================================  ==========  ======
 
