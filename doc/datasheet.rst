@@ -252,8 +252,12 @@ Typical values at tt, 1.8 V and 27 C, are listed below.
      - 24.5 uV rms
      - extracted core, CI row input_noise (estimate from .noise)
 
-A longer mismatch run, outside CI, is given below (Long mismatch record,
-``make long-record``). No sample misses a limit.
+A longer mismatch run, outside CI, on commit 5fe7177, is given below (Long
+mismatch record, ``make long-record``). No sample misses a limit where its
+row applies. The offset after trim at 0.9 V is held to 1.5 mV at the trim
+condition only, and at ss_cold and ff_hot the part is trimmed at that
+corner's own supply and temperature, so those two figures are listed
+without a limit.
 
 .. list-table::
    :header-rows: 1
@@ -264,17 +268,17 @@ A longer mismatch run, outside CI, is given below (Long mismatch record,
      - ss_cold
      - ff_hot
    * - Offset before trim at 0.9 V, 200 samples, sigma / worst
-     - 1.39 / 3.77 mV
-     - 1.36 / 3.61 mV
-     - 1.75 / 4.87 mV
+     - 1.48 / 3.65 mV
+     - 1.43 / 3.95 mV
+     - 1.88 / 5.27 mV
    * - Offset after trim at 0.9 V, 100 samples, worst
-     - 0.45 mV (trim condition)
-     - 1.21 mV (1.62 V, -40 C)
-     - 1.75 mV (1.98 V, 85 C)
+     - 0.38 mV (trim condition)
+     - 1.45 mV (1.62 V, -40 C)
+     - 1.99 mV (1.98 V, 85 C)
    * - Offset after trim at all three common modes, 100 samples, worst
-     - 1.65 mV
-     - 2.15 mV
-     - 1.75 mV
+     - 1.81 mV
+     - 2.21 mV
+     - 1.99 mV
 
 The offset at code 16 without mismatch over the input range, at each
 corner, supply and temperature, is plotted below (``make offset-map``).

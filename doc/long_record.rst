@@ -30,27 +30,27 @@ The table gives each row at each condition.
      - tt temp=27
      - schematic
      - 200
-     - -0.01225 mV
-     - 1.39 mV
-     - 3.771 mV
+     - -0.0126 mV
+     - 1.48 mV
+     - -3.65 mV
      - -10 to 10
      - 0
    * - offset_untrimmed
      - ss_cold temp=27
      - schematic
      - 200
-     - 0.04965 mV
-     - 1.36 mV
-     - 3.611 mV
+     - 0.018 mV
+     - 1.43 mV
+     - -3.95 mV
      - -10 to 10
      - 0
    * - offset_untrimmed
      - ff_hot temp=27
      - schematic
      - 200
-     - -0.09845 mV
-     - 1.75 mV
-     - 4.87 mV
+     - -0.0537 mV
+     - 1.88 mV
+     - -5.269 mV
      - -10 to 10
      - 0
 
@@ -81,54 +81,54 @@ The table gives each row at each condition.
      - tt
      - schematic
      - 100
-     - 0.1799 mV
+     - 0.1719 mV
      - 0.116 mV
-     - 0.4505 mV
+     - 0.3795 mV
      - at most 1.5
      - 0
    * - offset_trimmed
      - ss_cold
      - schematic
      - 100
-     - 0.3967 mV
-     - 0.266 mV
-     - 1.21 mV
+     - 0.3863 mV
+     - 0.306 mV
+     - 1.45 mV
      - at most 1.5
      - not judged, the row holds at tt only
    * - offset_trimmed
      - ff_hot
      - schematic
      - 100
-     - 0.5519 mV
-     - 0.37 mV
-     - 1.75 mV
+     - 0.5021 mV
+     - 0.382 mV
+     - 1.99 mV
      - at most 1.5
      - not judged, the row holds at tt only
    * - offset_trimmed_corners
      - tt
      - schematic
      - 100
-     - 0.6359 mV
-     - 0.325 mV
-     - 1.651 mV
+     - 0.5964 mV
+     - 0.382 mV
+     - 1.81 mV
      - at most 5
      - 0
    * - offset_trimmed_corners
      - ss_cold
      - schematic
      - 100
-     - 0.801 mV
-     - 0.418 mV
-     - 2.151 mV
+     - 0.7824 mV
+     - 0.472 mV
+     - 2.211 mV
      - at most 5
      - 0
    * - offset_trimmed_corners
      - ff_hot
      - schematic
      - 100
-     - 0.7119 mV
-     - 0.337 mV
-     - 1.75 mV
+     - 0.7045 mV
+     - 0.393 mV
+     - 1.99 mV
      - at most 5
      - 0
 
