@@ -33,20 +33,18 @@ HEADER = """\
 """
 
 
-def device(name, drain, gate, source, body, kind, width, length, note=""):
-    """One transistor line with junction areas and perimeters for a 0.29 um diffusion."""
-    area = round(width * 0.29, 3)
-    perimeter = round(2 * (width + 0.29), 3)
-    line = (f"{name:<5s} {drain:<4s} {gate:<4s} {source:<4s} {body:<4s} sky130_fd_pr__{kind}_01v8 "
-            f"W={width:<4g} L={length:<4g} nf=1 ad={area:<5g} as={area:<5g} pd={perimeter:<5g} ps={perimeter:<5g}")
-    return line + (f"  $ {note}" if note else "")
-
-
 def sizes(width, length):
-    """Instance parameters of one NMOS unit."""
+    """Instance parameters with junction areas and perimeters for a 0.29 um diffusion."""
     area = round(width * 0.29, 3)
     perimeter = round(2 * (width + 0.29), 3)
     return f"W={width:<4g} L={length:<4g} nf=1 ad={area:<5g} as={area:<5g} pd={perimeter:<5g} ps={perimeter:<5g}"
+
+
+def device(name, drain, gate, source, body, kind, width, length, note=""):
+    """One transistor line."""
+    line = (f"{name:<5s} {drain:<4s} {gate:<4s} {source:<4s} {body:<4s} sky130_fd_pr__{kind}_01v8 "
+            f"{sizes(width, length)}")
+    return line + (f"  $ {note}" if note else "")
 
 
 def lines():
