@@ -204,7 +204,9 @@ SIGNOFF OPEN and the core in SIGNOFF PASS. That is 12 s inside the half
 hour that CI is allowed. The comparator's rows took 1465 s of it, and the
 offset bench alone used about 40 % of their CPU time, because every point
 of its DC sweeps falls back to gmin stepping. An earlier version, with half
-the DAC's unit cells, took 1471 s. The commits after 5fe7177 change only
-documents. A two-core run, `SIGNOFF_FLAGS="-j 2" taskset -c 0,1 bash
+the DAC's unit cells, took 1471 s. A second run, of commit 5221970
+(5fe7177 plus documents and a generator clean-up that writes the same
+netlist), ended the same way with rc 0 but took 1951 s, over the half
+hour, so the CI time is not yet reliably inside its limit. A two-core run, `SIGNOFF_FLAGS="-j 2" taskset -c 0,1 bash
 .ci/run`, took 1709 s on an earlier version and was not repeated on this
 one.
