@@ -37,28 +37,56 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* ngspice's own dc sweep
+* signoff's start-up file selects HSPICE compatibility, under which ngspice
+* solves every dc point afresh from its junction guesses, so a sweep keeps
+* no state between points. The netlist and its mismatch draws are read by
+* now, so the deck leaves that mode here and each point starts from the one
+* before. Sourcing a command file is what makes ngspice read the flags again.
+unset ngbehavior
+source benches/native_dc.cmd
+
+* Every sweep still starts cold, and Newton needs thousands of iterations
+* there, so its first few points fall back to gmin stepping. Each sweep
+* therefore starts with five lead-in points beyond its measured range, and
+* the echo before it lets the post script count its fall-backs.
+
 * coarse, 1 mV over +-15 mV
 * Vectors live in their own plot, so each result is kept in a variable.
-dc VID -15m 15m 1m
+echo "sweep coarse_up"
+dc VID -20m 15m 1m
 let half = v(vdd)[0] / 2
 set half = "$&half"
 meas dc coarse_up when v(out)=$half rise=1
-let lo = coarse_up - 0.6m
+let lo = coarse_up - 0.7m
 let hi = coarse_up + 0.6m + 1u
 set up_lo = "$&lo"
 set up_hi = "$&hi"
-dc VID 15m -15m -1m
+echo "sweep coarse_down"
+dc VID 20m -15m -1m
 meas dc coarse_down when v(out)=$half fall=1
 let lo = coarse_down - 0.6m - 1u
-let hi = coarse_down + 0.6m + 1u
+let hi = coarse_down + 0.7m + 1u
 set down_lo = "$&lo"
 set down_hi = "$&hi"
 
 * fine, 20 uV over +-0.6 mV around each crossing, since meas places a
 * coarse crossing at the middle of its interval
+* Only the 61 points after the lead-in are written.
+echo "sweep fine_up"
 dc VID $up_lo $up_hi 20u
-wrdata offset_up.dat v(out)
+let input = v(inp_s) - v(inn_s)
+let window_in = input[5,65]
+let window_out = v(out)[5,65]
+setscale window_in
+wrdata offset_up.dat window_out
+echo "sweep fine_down"
 dc VID $down_hi $down_lo -20u
-wrdata offset_down.dat v(out)
+let input = v(inp_s) - v(inn_s)
+let window_in = input[5,65]
+let window_out = v(out)[5,65]
+setscale window_in
+wrdata offset_down.dat window_out
+echo "sweep end"
 .endc
 .end

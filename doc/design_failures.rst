@@ -364,3 +364,43 @@ falling edge to 1.99 us at tt and 2.66 us at ss_hot (``signoff sim
 signoff/comparator.toml delay --corner tt,ss_cold,ss_hot,ff_hot``). A
 1.5 um pitch gained only 25 ns at ss_hot for 14 % more area and was not
 kept.
+
+22 DC sweeps that forget their state
+------------------------------------
+
+Every point of the offset bench's DC sweeps fell back to dynamic gmin
+stepping, 180 times in one run at tt without mismatch, in 70 s of CPU
+(``signoff sim signoff/comparator.toml offset --corner tt --samples 0``).
+The cause lies in the simulator's mode, not in one device. signoff's
+start-up file sets ``ngbehavior=hsa``, and in HSPICE compatibility mode
+ngspice 45 solves every dc point as a new operating point from its
+junction guesses rather than from the point before. A sweep therefore
+keeps no state, and the up and down sweeps cannot differ whatever the
+circuit does. itl2 has no effect in that mode, because each point runs
+under itl1 with at least 100 iterations. The fall-back itself only shows
+that a cold start of this comparator takes more than 100 Newton
+iterations: about 2000 at -15 mV, and none converged within 30000 at
++15 mV. The cold start is erratic rather than tied to one device. With
+the other blocks ideal, a 1 GOhm load on DL, whose only DC path is the
+reference's diode switch carrying no current, cut it from over 30000 to
+74 iterations on the extracted core, but with the fold and output stage
+in place it stayed near 2000.
+
+The deck now leaves HSPICE compatibility once the netlist and its
+mismatch draws are read (``unset ngbehavior`` and a sourced command file,
+which makes ngspice read its flags again), so each point starts from the
+one before. Each sweep still starts cold and falls back at its first two
+to four points, so every sweep begins with five lead-in points beyond its
+measured range, and the post script fails the run when any sweep falls
+back more often than that or when the log is missing or cut short. The
+same run now takes 11.2 s of CPU with 13 fall-backs, all in lead-ins,
+and gives the same vos_mv (-0.0095 mV) and hyst_mv (-0.0010 mV). At
+ss_hot without mismatch the sweeps now show 0.019 mV of hysteresis, which
+the old sweeps could not see.
+
+Three attempts came first. A larger itl2 alone let the cold starts
+converge on the low side but not at +15 mV, and the run took 70 s. One
+sweep along a path that runs up and then down, so that only one point is
+cold, still fell back once on the high side at tt. Loads of 1 GOhm on the
+servo's idle nodes (OT, OO, KS, OS and DC) shortened one cold start but
+did not make the continued points converge faster.

@@ -6,12 +6,18 @@ import argparse
 import math
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from fumtrim import waves
 
 DIRECTIONS     = {"up": 1, "down": -1}
+
+# ngspice's notes when Newton fails at a dc point
+FALLBACK       = re.compile(r"Starting (dynamic gmin|true gmin|spice3 gmin|"
+                            r"source) stepping")
+SWEEP_MARK     = re.compile(r"^sweep (\w+)\s*$")
 
 # A step may differ from the declared one by 1 %, because wrdata prints nine
 # significant digits (10 nV at 0.9 V against a 20 uV step).
@@ -131,6 +137,59 @@ def figure_names(prefix):
 
 
 # ---------------------------------------------------------------------------
+# Fall-backs in the deck's log
+# ---------------------------------------------------------------------------
+
+def sweep_fallbacks(text, sweeps):
+    """Fall-backs counted under each "sweep NAME" line of an ngspice log.
+
+    sweeps names the sweeps in the order that the deck runs them, and a log
+    must end its last one with "sweep end", so a run cut short fails.
+    """
+    counts  = {}
+    current = None
+    for line in text.splitlines():
+        mark = SWEEP_MARK.match(line.strip())
+        if mark:
+            current = mark.group(1)
+            if current in counts:
+                raise ValueError(f"sweep {current} is marked twice")
+            counts[current] = 0
+            continue
+        if FALLBACK.search(line):
+            if current is None or current == "end":
+                raise ValueError("a fall-back outside the marked sweeps")
+            counts[current] += 1
+
+    expected = list(sweeps) + ["end"]
+    if list(counts) != expected:
+        raise ValueError(f"log marks sweeps {list(counts) or 'none'}, "
+                         f"expected {expected}")
+    del counts["end"]
+    return counts
+
+
+def check_fallbacks(path, sweeps, lead):
+    """Fail when a sweep fell back beyond its lead-in points."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    if "Circuit:" not in text:
+        raise ValueError(f"{path}: not an ngspice log")
+    try:
+        counts = sweep_fallbacks(text, sweeps)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    over = {name: count for name, count in counts.items() if count > lead}
+    if over:
+        listed = ", ".join(f"{name} {count}" for name, count in over.items())
+        raise ValueError(f"{path}: fall-backs to gmin stepping beyond the "
+                         f"{lead} lead-in points of a sweep ({listed})")
+    return counts
+
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
@@ -153,10 +212,22 @@ def main(argv=None):
                         help="differential input column (default v-sweep)")
     parser.add_argument("--prefix", default="vos",
                         help="figure prefix (vos prints vos_mv and hyst_mv)")
+    parser.add_argument("--log",
+                        help="the deck's ngspice log, checked for fall-backs")
+    parser.add_argument("--sweeps", default="",
+                        help="comma-separated sweep names that the log marks")
+    parser.add_argument("--lead", type=int, default=0,
+                        help="lead-in points at the start of each sweep, "
+                             "where a fall-back is allowed")
     options = parser.parse_args(argv)
 
     try:
         vos_name, hyst_name = figure_names(options.prefix)
+        if options.log is not None:
+            sweeps = [name for name in options.sweeps.split(",") if name]
+            if not sweeps:
+                raise ValueError("--log needs the sweeps' names in --sweeps")
+            check_fallbacks(options.log, sweeps, options.lead)
         up   = sweep_crossing(options.up, options.vdd, "up", options.step,
                               options.span, options.input, options.column)
         down = sweep_crossing(options.down, options.vdd, "down",

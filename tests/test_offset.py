@@ -332,3 +332,67 @@ def test_command_on_ngspice_sweeps(tmp_path, run_deck):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "offset_up.txt" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# Fall-backs in the deck's log
+# ---------------------------------------------------------------------------
+
+SWEEPS   = ["coarse_up", "fine_up"]
+FALLBACK = "Note: Starting dynamic gmin stepping"
+
+
+def write_log(path, *sections):
+    lines = ["Circuit: * test"]
+    for name, fallbacks in sections:
+        lines.append(f"sweep {name}")
+        lines += [FALLBACK, "Note: Dynamic gmin stepping completed"] * fallbacks
+        lines.append("No. of Data Rows : 31")
+    lines.append("sweep end")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_fallbacks_counted_per_sweep(tmp_path):
+    log = write_log(tmp_path / "run.log", ("coarse_up", 3), ("fine_up", 1))
+    assert offset.check_fallbacks(log, SWEEPS, 5) == {"coarse_up": 3,
+                                                       "fine_up": 1}
+
+
+def test_fallback_beyond_lead_in_fails(tmp_path):
+    log = write_log(tmp_path / "run.log", ("coarse_up", 2), ("fine_up", 6))
+    with pytest.raises(ValueError, match="fine_up 6"):
+        offset.check_fallbacks(log, SWEEPS, 5)
+
+
+def test_fallback_outside_sweeps_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(f"Circuit: * test\n{FALLBACK}\nsweep coarse_up\n"
+                   "sweep fine_up\nsweep end\n")
+    with pytest.raises(ValueError, match="outside"):
+        offset.check_fallbacks(log, SWEEPS, 5)
+
+
+def test_log_cut_short_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: * test\nsweep coarse_up\nsweep fine_up\n")
+    with pytest.raises(ValueError, match="expected"):
+        offset.check_fallbacks(log, SWEEPS, 5)
+
+
+def test_missing_or_foreign_log_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        offset.check_fallbacks(tmp_path / "run.log", SWEEPS, 5)
+    other = tmp_path / "other.log"
+    other.write_text("sweep coarse_up\nsweep fine_up\nsweep end\n")
+    with pytest.raises(ValueError, match="not an ngspice log"):
+        offset.check_fallbacks(other, SWEEPS, 5)
+
+
+def test_command_fails_on_fallback_in_sweep(sweep_files, tmp_path, capsys):
+    log = write_log(tmp_path / "run.log", ("coarse_up", 0), ("fine_up", 7))
+    more = ["--log", str(log), "--sweeps", ",".join(SWEEPS), "--lead", "5"]
+    assert offset.main(arguments(*sweep_files, *more)) != 0
+    assert "beyond" in capsys.readouterr().err
+    write_log(log, ("coarse_up", 3), ("fine_up", 3))
+    assert offset.main(arguments(*sweep_files, *more)) == 0
