@@ -389,14 +389,20 @@ in place it stayed near 2000.
 The deck now leaves HSPICE compatibility once the netlist and its
 mismatch draws are read (``unset ngbehavior`` and a sourced command file,
 which makes ngspice read its flags again), so each point starts from the
-one before. Each sweep still starts cold and falls back at its first two
-to four points, so every sweep begins with five lead-in points beyond its
-measured range, and the post script fails the run when any sweep falls
-back more often than that or when the log is missing or cut short. The
+one before. Each sweep still starts cold and falls back at up to four of
+its first points, so every sweep begins with five lead-in points beyond
+its measured range, and the post script fails the run when any sweep falls
+back more than five times or when the log is missing or cut short. The
+log does not say at which point a fall-back happened, so a sweep whose
+cold start converged could still hide up to five later fall-backs. The
 same run now takes 11.2 s of CPU with 13 fall-backs, all in lead-ins,
-and gives the same vos_mv (-0.0095 mV) and hyst_mv (-0.0010 mV). At
-ss_hot without mismatch the sweeps now show 0.019 mV of hysteresis, which
-the old sweeps could not see.
+and gives the same vos_mv (-0.0095 mV) and hyst_mv (-0.0010 mV). Over
+20 mismatch samples at each of the four corners (``signoff sim
+signoff/comparator.toml offset --corner tt,ss_cold,ss_hot,ff_hot
+--samples 20``) no sweep fell back more than four times, a run took 5.6 s
+of CPU, the untrimmed offsets were the same -5.27 to +2.41 mV as before,
+and hyst_mv read -0.0010 or -0.0006 mV in 76 runs and 0.019 mV, one fine
+step, in 4. The old sweeps could not show that step.
 
 Three attempts came first. A larger itl2 alone let the cold starts
 converge on the low side but not at +15 mV, and the run took 70 s. One
