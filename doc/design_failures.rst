@@ -389,24 +389,38 @@ in place it stayed near 2000.
 The deck now leaves HSPICE compatibility once the netlist and its
 mismatch draws are read (``unset ngbehavior`` and a sourced command file,
 which makes ngspice read its flags again), so each point starts from the
-one before. Each sweep still starts cold and falls back at up to four of
-its first points, so every sweep begins with five lead-in points beyond
-its measured range, and the post script fails the run when any sweep falls
-back more than five times or when the log is missing or cut short. The
-log does not say at which point a fall-back happened, so a sweep whose
-cold start converged could still hide up to five later fall-backs. The
-same run now takes 11.2 s of CPU with 13 fall-backs, all in lead-ins,
-and gives the same vos_mv (-0.0095 mV) and hyst_mv (-0.0010 mV). Over
-20 mismatch samples at each of the four corners (``signoff sim
-signoff/comparator.toml offset --corner tt,ss_cold,ss_hot,ff_hot
---samples 20``) no sweep fell back more than four times, a run took 5.6 s
-of CPU, the untrimmed offsets were the same -5.27 to +2.41 mV as before,
-and hyst_mv read -0.0010 or -0.0006 mV in 76 runs and 0.019 mV, one fine
-step, in 4. The old sweeps could not show that step.
+one before. The input follows a path, a behavioural source driven by a
+swept index, so that one sweep can run up and then down. Each of the two
+sweeps holds its first five points at -15 mV, where its cold start falls
+back at up to four of them. The coarse sweep then runs to +15 mV and back.
+The fine sweep climbs to each window, crosses it in 20 uV steps, climbs to
++15 mV and comes down through the other window, so both windows are
+reached from outside any hysteresis band. The post script fails the run
+when a sweep falls back at more than five points, or when the log is
+missing or cut short. The log does not say at which point a fall-back
+happened, so a sweep whose cold start converged could still hide up to
+five later fall-backs.
 
-Three attempts came first. A larger itl2 alone let the cold starts
-converge on the low side but not at +15 mV, and the run took 70 s. One
-sweep along a path that runs up and then down, so that only one point is
-cold, still fell back once on the high side at tt. Loads of 1 GOhm on the
-servo's idle nodes (OT, OO, KS, OS and DC) shortened one cold start but
-did not make the continued points converge faster.
+The same tt run now takes 10.0 s of CPU (5.5 s of it in ngspice) with 8
+fall-backs, and gives the same vos_mv (-0.0095 mV) and hyst_mv
+(-0.0010 mV). Over 20 mismatch samples at each of the four corners
+(``signoff sim signoff/comparator.toml offset --corner
+tt,ss_cold,ss_hot,ff_hot --samples 20``, 160 runs in 747 s of CPU) no
+sweep fell back at more than five points, the untrimmed offsets were the
+same -5.27 to +2.41 mV as before, and no_hysteresis read -0.0010 or
+-0.0005 mV in 76 runs and 0.019 mV, one fine step, in 4. The old sweeps
+could not show that step. With the planted positive feedback of about
+50 nA, the old sweeps read hyst_mv -0.001 mV at tt in 174 s, and the new
+ones read 7.28 to 10.14 mV over two samples at each corner. Not every
+fall-back is in a lead-in. At tt sample 15 the coarse sweep also fell back
+at both of its crossings, which probes of shorter sweeps showed, and
+which itl2 = 1000 avoids at the cost of 18.7 s for the tt run.
+
+Three attempts came first. Four separate sweeps in ngspice's own mode,
+each with five lead-in points, took 11.2 s and gave the same figures, but
+each fine sweep started cold near its crossing, and with the planted
+positive feedback the downward window started inside the band, settled on
+the low branch and never crossed. A larger itl2 let the cold starts
+converge on the low side but not at +15 mV, and the run took 70 s. Loads
+of 1 GOhm on the servo's idle nodes (OT, OO, KS, OS and DC) shortened one
+cold start but did not make the continued points converge faster.

@@ -15,8 +15,11 @@ from fumtrim import waves
 DIRECTIONS     = {"up": 1, "down": -1}
 
 # ngspice's notes when Newton fails at a dc point
+# A point whose first stepping fails goes on to the next kind, which is
+# still one fall-back.
 FALLBACK       = re.compile(r"Starting (dynamic gmin|true gmin|spice3 gmin|"
                             r"source) stepping")
+STEPPING_FAIL  = re.compile(r"stepping failed")
 SWEEP_MARK     = re.compile(r"^sweep (\w+)\s*$")
 
 # A step may differ from the declared one by 1 %, because wrdata prints nine
@@ -146,20 +149,24 @@ def sweep_fallbacks(text, sweeps):
     sweeps names the sweeps in the order that the deck runs them, and a log
     must end its last one with "sweep end", so a run cut short fails.
     """
-    counts  = {}
-    current = None
+    counts   = {}
+    current  = None
+    previous = ""
     for line in text.splitlines():
-        mark = SWEEP_MARK.match(line.strip())
+        line = line.strip()
+        if not line:
+            continue
+        mark = SWEEP_MARK.match(line)
         if mark:
             current = mark.group(1)
             if current in counts:
                 raise ValueError(f"sweep {current} is marked twice")
             counts[current] = 0
-            continue
-        if FALLBACK.search(line):
+        elif FALLBACK.search(line) and not STEPPING_FAIL.search(previous):
             if current is None or current == "end":
                 raise ValueError("a fall-back outside the marked sweeps")
             counts[current] += 1
+        previous = line
 
     expected = list(sweeps) + ["end"]
     if list(counts) != expected:

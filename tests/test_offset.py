@@ -396,3 +396,15 @@ def test_command_fails_on_fallback_in_sweep(sweep_files, tmp_path, capsys):
     assert "beyond" in capsys.readouterr().err
     write_log(log, ("coarse_up", 3), ("fine_up", 3))
     assert offset.main(arguments(*sweep_files, *more)) == 0
+
+
+def test_point_that_steps_twice_is_one_fallback(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: * test\nsweep coarse_up\n"
+                   f"{FALLBACK}\nWarning: Dynamic gmin stepping failed\n"
+                   "Note: Starting true gmin stepping\n"
+                   "Note: True gmin stepping completed\n"
+                   f"{FALLBACK}\nNote: Dynamic gmin stepping completed\n"
+                   "sweep fine_up\nsweep end\n")
+    assert offset.check_fallbacks(log, SWEEPS, 5) == {"coarse_up": 2,
+                                                       "fine_up": 0}
