@@ -39,6 +39,11 @@ set wr_vecnames
 option numdgt=9
 
 * trip point, coarse then fine
+* The sweeps run in ngspice's own dc mode, which starts each point from the
+* one before (see benches/offset.sp), and HSPICE compatibility is restored
+* before the netlist is read again for the steps.
+unset ngbehavior
+source benches/native_dc.cmd
 dc VID -15m 15m 1m
 let half = v(vdd)[0] / 2
 set half = "$&half"
@@ -63,6 +68,8 @@ if $window_ok = 0
   quit
 end
 echo "$trip" > trip.txt
+set ngbehavior=hsa
+source benches/native_dc.cmd
 
 * steps from the measured trip point
 alterparam trip = $trip
