@@ -40,7 +40,7 @@ option numdgt=9
 
 * trip point, coarse then fine
 * The sweeps run in ngspice's own dc mode, which starts each point from the
-* one before (see benches/offset.sp), and HSPICE compatibility is restored
+* one before, as in the offset bench, and HSPICE compatibility is restored
 * before the netlist is read again for the steps.
 unset ngbehavior
 source benches/native_dc.cmd

@@ -414,7 +414,10 @@ could not show that step. With the planted positive feedback of about
 ones read 7.28 to 10.14 mV over two samples at each corner. Not every
 fall-back is in a lead-in. At tt sample 15 the coarse sweep also fell back
 at both of its crossings, which probes of shorter sweeps showed, and
-which itl2 = 1000 avoids at the cost of 18.7 s for the tt run.
+which itl2 = 1000 avoids at the cost of 18.7 s for the tt run. The delay
+bench's trip search now runs in the same mode, with HSPICE compatibility
+restored before its steps. At tt its fall-backs went from 86 to 7 and its
+CPU from 55 s to 20 s, and its delays at the four corners are unchanged.
 
 Three attempts came first. Four separate sweeps in ngspice's own mode,
 each with five lead-in points, took 11.2 s and gave the same figures, but
