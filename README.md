@@ -203,7 +203,13 @@ A whole run of `.ci/run` on a fresh clone of commit 5fe7177 took 1788 s on
 SIGNOFF OPEN and the core in SIGNOFF PASS. That is 12 s inside the half
 hour that CI is allowed. The comparator's rows took 1465 s of it, and the
 offset bench alone used about 40 % of their CPU time, because every point
-of its DC sweeps falls back to gmin stepping. An earlier version, with half
+of its DC sweeps fell back to gmin stepping. Its sweeps, and the delay
+bench's trip search, now run in ngspice's own dc mode and keep their state
+(design failure 22), which took one offset run at tt without mismatch from
+70 s to 10 s of CPU and one delay run from 55 s to 20 s (`signoff sim
+signoff/comparator.toml offset --corner tt --samples 0`, and the same for
+delay). The project row no_hysteresis adds 80 offset runs of about 5 s
+each. CI has not been timed again since. An earlier version, with half
 the DAC's unit cells, took 1471 s. A second run, of commit 5221970
 (5fe7177 plus documents and a generator clean-up that writes the same
 netlist), ended the same way with rc 0 but took 1951 s, over the half
