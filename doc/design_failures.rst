@@ -405,7 +405,7 @@ The same tt run now takes 10.0 s of CPU (5.5 s of it in ngspice) with 8
 fall-backs, and gives the same vos_mv (-0.0095 mV) and hyst_mv
 (-0.0010 mV). Over 20 mismatch samples at each of the four corners
 (``signoff sim signoff/comparator.toml offset --corner
-tt,ss_cold,ss_hot,ff_hot --samples 20``, 160 runs in 747 s of CPU) no
+tt,ss_cold,ss_hot,ff_hot --samples 20``, 160 runs in 776 s of CPU) no
 sweep fell back at more than five points, the untrimmed offsets were the
 same -5.27 to +2.41 mV as before, and no_hysteresis read -0.0010 or
 -0.0005 mV in 76 runs and 0.019 mV, one fine step, in 4. The old sweeps
