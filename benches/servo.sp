@@ -35,7 +35,7 @@ VHOLD   hold  0  0
 
 * blocks wired as in the top level
 XBIAS  vdd 0 ibias pd pdb nb vbp vbt vcp vcn vref cmp_bias
-XCORE  vdd 0 inp inn vbt nb vref pd run t4 t3 t2 t1 t0 se fa fb ga gb dl dr_core cmp_core
+XCORE  vdd 0 inp inn vbt vcn nb vref pd run t4 t3 t2 t1 t0 se fa fb ga gb dl dr_core cmp_core
 XSERVO vdd 0 nb pd pa fs dl dr_servo cmp_dacservo
 XFOLD  vdd 0 vbp vcp vcn pd pdb fa fb ga gb x outs cmp_fold
 XOUT   vdd 0 nb pd pdb hold x outs out cmp_out

@@ -16,7 +16,8 @@ INV_N = "W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42"
 REFERENCE_UNITS = 10
 BITS = 5
 
-FEED_W, FEED_L = 17.1, 3
+FEED_W, FEED_L = 18.4, 3
+CASCODE_W, CASCODE_L = 1, 0.5
 
 HEADER = """\
 * ---------------------------------------------------------------------------
@@ -26,10 +27,13 @@ HEADER = """\
 * A set bit sinks 2^k units from FA and a clear bit from FB. One fixed unit
 * always sinks from FB, so code 16 gives zero. While SEARCH is high one more
 * unit sinks from FB, which raises the trip point by half a step.
+* Every unit reaches FA or FB through one NMOS cascode a side, so the bit
+* lines hold still while the summing nodes swing. A keep-alive unit on each
+* side keeps the cascode's source CA or CB from floating at code 0 and 31.
 * The reference units' drain DR joins the gate line DL only while RUN is
 * high. During the fast start cmp_dacservo senses DR and drives DL itself.
 
-.subckt cmp_trimdac VDD VSS VBT PD RUN FA FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH DL DR
+.subckt cmp_trimdac VDD VSS VBT VCN PD RUN FA FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH DL DR
 """
 
 
@@ -44,7 +48,7 @@ def device(name, drain, gate, source, body, kind, width, length, note=""):
     """One transistor line."""
     line = (f"{name:<5s} {drain:<4s} {gate:<4s} {source:<4s} {body:<4s} sky130_fd_pr__{kind}_01v8 "
             f"{sizes(width, length)}")
-    return line + (f"  $ {note}" if note else "")
+    return f"{line}  $ {note}" if note else line.rstrip()
 
 
 def lines():
@@ -54,7 +58,7 @@ def lines():
 
     out.append(f"* reference, {REFERENCE_UNITS} units and their feed")
     out.append(device("XMPR", "DR", "VBT", "VDD", "VDD", "pfet", FEED_W, FEED_L,
-                      "W*L 51 um2 for 1.6 % current sigma, W/L set for a 0.75 mV step"))
+                      "W*L 55 um2 for 1.5 % current sigma, W/L set for a 0.75 mV step at the bit lines' level"))
     for index in range(REFERENCE_UNITS):
         note = "  $ unit cell, small so the servo loop keeps its phase margin" if index == 0 else ""
         out.append(f"XMR{index:<2d} DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {unit}{note}".rstrip())
@@ -69,23 +73,33 @@ def lines():
                 note = "  $ two cells a unit, each in the reference's model bin" if (bit, index, cell) == (4, 0, 0) else ""
                 name = f"XMU{bit}_{index}{'ab'[cell]}"
                 out.append(f"{name:<8s} B{bit}   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {bit_unit}{note}".rstrip())
-        out.append(f"XMSA{bit} B{bit}   T{bit}B  FA   VDD  sky130_fd_pr__pfet_01v8 {SWITCH}   $ PMOS, since FA sits near VDD")
-        out.append(f"XMSB{bit} B{bit}   TRIM{bit} FB   VDD  sky130_fd_pr__pfet_01v8 {SWITCH}")
+        out.append(f"XMSA{bit} CA   TRIM{bit} B{bit}   VSS  sky130_fd_pr__nfet_01v8 {SWITCH}")
+        out.append(f"XMSB{bit} CB   T{bit}B  B{bit}   VSS  sky130_fd_pr__nfet_01v8 {SWITCH}")
         out.append(f"XMIP{bit} T{bit}B  TRIM{bit} VDD  VDD  sky130_fd_pr__pfet_01v8 {INV_P}")
         out.append(f"XMIN{bit} T{bit}B  TRIM{bit} VSS  VSS  sky130_fd_pr__nfet_01v8 {INV_N}")
         out.append("")
 
     out.append("* fixed unit")
     for cell in range(BIT_UNIT_CELLS):
-        out.append(f"XMUF{'ab'[cell]} FB   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {bit_unit}".rstrip())
+        out.append(f"XMUF{'ab'[cell]} CB   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {bit_unit}".rstrip())
+    out.append("")
+    out.append("* keep-alive units")
+    for side in "AB":
+        for cell in range(BIT_UNIT_CELLS):
+            out.append(f"XMUK{side}{'ab'[cell]} C{side}   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {bit_unit}".rstrip())
     out.append("")
     out.append("* search half step")
     for cell in range(BIT_UNIT_CELLS):
         out.append(f"XMUS{'ab'[cell]} BS   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {bit_unit}".rstrip())
-    out.append(f"XMSSB BS   SB   FB   VDD  sky130_fd_pr__pfet_01v8 {SWITCH}")
-    out.append(f"XMSSD BS   SEARCH VDD VDD  sky130_fd_pr__pfet_01v8 {SWITCH}   $ dump to VDD while idle")
+    out.append(f"XMSSB CB   SEARCH BS  VSS  sky130_fd_pr__nfet_01v8 {SWITCH}")
+    out.append(f"XMSSD VDD  SB   BS   VSS  sky130_fd_pr__nfet_01v8 {SWITCH}   $ dump to VDD while idle")
     out.append(f"XMISP SB   SEARCH VDD VDD  sky130_fd_pr__pfet_01v8 {INV_P}")
     out.append(f"XMISN SB   SEARCH VSS VSS  sky130_fd_pr__nfet_01v8 {INV_N}")
+    out.append("")
+    out.append("* output cascodes")
+    out.append(device("XMCA", "FA", "VCN", "CA", "VSS", "nfet", CASCODE_W, CASCODE_L,
+                      "CA and CB sit 0.3 V to 0.6 V, near DR, at every corner and code"))
+    out.append(device("XMCB", "FB", "VCN", "CB", "VSS", "nfet", CASCODE_W, CASCODE_L))
     out.append("")
     out.append(".ends cmp_trimdac")
     return out

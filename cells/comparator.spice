@@ -14,7 +14,7 @@
 .subckt comparator VDD VSS INP INN IBIAS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH OUT
 
 XBIAS  VDD VSS IBIAS PD PDB NB VBP VBT VCP VCN VREF cmp_bias
-XCORE  VDD VSS INP INN VBT NB VREF PD RUN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH FA FB GA GB DL DR cmp_core
+XCORE  VDD VSS INP INN VBT VCN NB VREF PD RUN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH FA FB GA GB DL DR cmp_core
 XSTART VDD VSS VBT PD PA FS RUN HOLD cmp_dacstart
 XSERVO VDD VSS NB PD PA FS DL DR cmp_dacservo
 XFOLD  VDD VSS VBP VCP VCN PD PDB FA FB GA GB X OUTS cmp_fold

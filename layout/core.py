@@ -72,10 +72,11 @@ MIRROR_N = dict(width=10.0, length=2.0)    # XMNTD and XMNT, 2 fingers each
 UNIT     = dict(width=2.0,  length=8.0)     # reference unit cell
 BIT_CELL = dict(width=2.0,  length=16.0)    # half of a bit, fixed or search unit
 STEER    = dict(width=0.42, length=0.5)
+CASCODE  = dict(width=1.0,  length=0.5)     # XMCA and XMCB
 INVERT_P = dict(width=0.84, length=0.15)
 INVERT_N = dict(width=0.42, length=0.15)
 SWITCH_N = dict(width=0.42, length=0.15)    # XMRS and XMRP
-FEED     = dict(width=8.55, length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
+FEED     = dict(width=9.2,  length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
 
 
 def snap(value):
@@ -350,14 +351,19 @@ def nmos_band(core, x, y):
     diode = nmos("NTD", "NTD", "VSS", MIRROR_N)
     tail = nmos("TN", "NTD", "VSS", MIRROR_N)
     mirror_dummy = nmos("VSS", "VSS", "VSS", MIRROR_N)
+    cascode_a = nmos("FA", "VCN", "CA", CASCODE)
+    cascode_b = nmos("FB", "VCN", "CB", CASCODE)
     upper = [dummy] + [side_a, side_b, side_b, side_a] * 2 + [dummy]
     lower = [dummy] + [side_b, side_a, side_a, side_b] * 2 + [dummy]
-    upper_side = [mirror_dummy, diode, tail, mirror_dummy]
-    lower_side = [mirror_dummy, tail, diode, mirror_dummy]
+
+    # The DAC's output cascodes sit beside the pair, so FA and FB stay short
+    # and only their sources CA and CB run down to the DAC band.
+    upper_side = [mirror_dummy, diode, tail, mirror_dummy, cascode_a]
+    lower_side = [mirror_dummy, tail, diode, mirror_dummy, cascode_b]
     return two_row_band(core, x, y, "n", "VSS",
                         (lower, lower_side), (upper, upper_side),
-                        ["FA", "TN", "FB", "NTD", "VSS"],
-                        ["INP", "INN", "NTD", "VSS"])
+                        ["FA", "TN", "FB", "NTD", "CA", "CB", "VSS"],
+                        ["INP", "INN", "NTD", "VCN", "VSS"])
 
 
 def two_row_band(core, x, y, kind, ring_net, lower, upper, row_nets, gate_nets):
@@ -405,7 +411,8 @@ def two_row_band(core, x, y, kind, ring_net, lower, upper, row_nets, gate_nets):
 # DAC band: switch and inverter column, unit array
 # ---------------------------------------------------------------------------
 # Slots of the inner array, bottom first. Each digit is a unit of that bit,
-# R a reference unit, F the fixed unit, S the search unit and D a dummy.
+# R a reference unit, F the fixed unit, S the search unit, A and B the
+# keep-alive units of the two cascodes and D a dummy.
 # Every bit is point-symmetric about the centre, where bit 0 sits inside
 # the ten reference units. A ring of dummy slots surrounds the array.
 #
@@ -420,20 +427,20 @@ def two_row_band(core, x, y, kind, ring_net, lower, upper, row_nets, gate_nets):
 #
 # The two rows of a slot face away from each other and share one drain
 # channel, so each bit line runs once a slot row. Drain tracks sit at twice
-# the usual pitch. Every bit line loads a summing node through its switch,
-# and its wiring capacitance slows the recovery from a large overdrive.
+# the usual pitch. The bit lines reach the summing nodes through the output
+# cascodes, so their wiring no longer loads FA and FB.
 
 ARRAY = [
     "434242434",
     "434RRR143",
-    "DFRR0RRSD",
+    "AFRR0RRSB",
     "341RRR434",
     "434242434",
 ]
 
-UNIT_DRAIN = {"F": "FB", "S": "BS"}
+UNIT_DRAIN = {"F": "CB", "S": "BS", "A": "CA", "B": "CB"}
 
-NET_ORDER = ["VSS", "DL", "DR", "B4", "B3", "B2", "B1", "B0", "BS", "FA", "VDD", "FB",
+NET_ORDER = ["VSS", "DL", "DR", "B4", "B3", "B2", "B1", "B0", "BS", "CA", "VDD", "CB",
              "T4B", "T3B", "T2B", "T1B", "T0B", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
              "SB", "SEARCH", "RUN", "PD"]
 
@@ -474,14 +481,14 @@ def steering_rows():
     """Switch column, PMOS and NMOS devices for each slot row, bottom first."""
     rows = [([], [])]
     for bit in range(5):
-        rows.append(([pmos(f"B{bit}", f"T{bit}B", "FA", STEER),
-                      pmos(f"B{bit}", f"TRIM{bit}", "FB", STEER),
-                      pmos(f"T{bit}B", f"TRIM{bit}", "VDD", INVERT_P)],
-                     [nmos(f"T{bit}B", f"TRIM{bit}", "VSS", INVERT_N)]))
-    rows.append(([pmos("BS", "SB", "FB", STEER),
-                  pmos("BS", "SEARCH", "VDD", STEER),
-                  pmos("SB", "SEARCH", "VDD", INVERT_P)],
-                 [nmos("SB", "SEARCH", "VSS", INVERT_N),
+        rows.append(([pmos(f"T{bit}B", f"TRIM{bit}", "VDD", INVERT_P)],
+                     [nmos("CA", f"TRIM{bit}", f"B{bit}", STEER),
+                      nmos("CB", f"T{bit}B", f"B{bit}", STEER),
+                      nmos(f"T{bit}B", f"TRIM{bit}", "VSS", INVERT_N)]))
+    rows.append(([pmos("SB", "SEARCH", "VDD", INVERT_P)],
+                 [nmos("CB", "SEARCH", "BS", STEER),
+                  nmos("VDD", "SB", "BS", STEER),
+                  nmos("SB", "SEARCH", "VSS", INVERT_N),
                   nmos("DR", "RUN", "DL", SWITCH_N),
                   nmos("DL", "PD", "VSS", SWITCH_N)]))
     return rows
@@ -573,13 +580,13 @@ def dac_band(core, x, y):
 # nearest the devices to keep their tracks short, and a supply spine keeps
 # FA from FB and GA from GB.
 
-PORTS = ["VDD", "VSS", "INP", "INN", "VBT", "NB", "VREF", "PD", "RUN", "TRIM4", "TRIM3", "TRIM2",
+PORTS = ["VDD", "VSS", "INP", "INN", "VBT", "VCN", "NB", "VREF", "PD", "RUN", "TRIM4", "TRIM3", "TRIM2",
          "TRIM1", "TRIM0", "SEARCH", "FA", "FB", "GA", "GB", "DL", "DR"]
 
 BUS = ["NB", "PD", "RUN", "SEARCH", "SB", "BS",
        "TRIM4", "T4B", "B4", "TRIM3", "T3B", "B3", "TRIM2", "T2B", "B2",
-       "TRIM1", "T1B", "B1", "TRIM0", "T0B", "B0",
-       "DL", "DR", "VREF", "VBT", "INP", "INN", "NTD", "TN", "FA", "VSS", "FB", "TP", "GA", "VDD", "GB"]
+       "TRIM1", "T1B", "B1", "TRIM0", "T0B", "B0", "CA", "CB",
+       "DL", "DR", "VREF", "VBT", "VCN", "INP", "INN", "NTD", "TN", "FA", "VSS", "FB", "TP", "GA", "VDD", "GB"]
 
 
 def build():

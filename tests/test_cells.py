@@ -63,6 +63,23 @@ def test_trimdac_units():
         cells = re.findall(rf"^XMU{bit}_(\d+)[ab]\s+B{bit}\s+DL\s+VSS\s+VSS\s+\S+\s+W=2\s+L=16\s", text, re.M)
         assert len(cells) == 2 * 2 ** bit
         assert sorted(set(map(int, cells))) == list(range(2 ** bit))
-    assert len(re.findall(r"^XMUF[ab]\s+FB\s+DL\s", text, re.M)) == 2
+    assert len(re.findall(r"^XMUF[ab]\s+CB\s+DL\s", text, re.M)) == 2
     assert len(re.findall(r"^XMUS[ab]\s+BS\s+DL\s", text, re.M)) == 2
+    assert len(re.findall(r"^XMUKA[ab]\s+CA\s+DL\s+VSS\s+VSS\s+\S+\s+W=2\s+L=16\s", text, re.M)) == 2
+    assert len(re.findall(r"^XMUKB[ab]\s+CB\s+DL\s+VSS\s+VSS\s+\S+\s+W=2\s+L=16\s", text, re.M)) == 2
     assert len(re.findall(r"^XMR\d+\s+DR\s+DL\s+VSS\s+VSS\s+\S+\s+W=2\s+L=8\s", text, re.M)) == 10
+
+
+def test_trimdac_steering():
+    text = (ROOT / "cells" / "cmp_trimdac.spice").read_text()
+    for bit in range(5):
+        assert re.search(rf"^XMSA{bit}\s+CA\s+TRIM{bit}\s+B{bit}\s+VSS\s+sky130_fd_pr__nfet_01v8\s", text, re.M)
+        assert re.search(rf"^XMSB{bit}\s+CB\s+T{bit}B\s+B{bit}\s+VSS\s+sky130_fd_pr__nfet_01v8\s", text, re.M)
+    assert re.search(r"^XMSSB\s+CB\s+SEARCH\s+BS\s+VSS\s", text, re.M)
+    assert re.search(r"^XMCA\s+FA\s+VCN\s+CA\s+VSS\s+sky130_fd_pr__nfet_01v8\s", text, re.M)
+    assert re.search(r"^XMCB\s+FB\s+VCN\s+CB\s+VSS\s+sky130_fd_pr__nfet_01v8\s", text, re.M)
+
+    # only the cascodes reach the summing nodes
+    reaching = [line.split()[0] for line in text.splitlines()
+                if line.startswith("X") and re.search(r"\s(FA|FB)\s", line)]
+    assert sorted(reaching) == ["XMCA", "XMCB"]
