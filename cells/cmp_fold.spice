@@ -21,11 +21,11 @@ XMNM1 GA   X    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1.5  L=20   nf=1 ad=0.435 as
 XMNM2 GB   X    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1.5  L=20   nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58
 
 * swing limiter
-* OUTS is clamped to X as it nears the cascode's triode edge, so the far
+* OUTS is clamped to X as it nears a cascode's triode edge, so the far
 * summing node holds after a large overdrive. The clamp current only
-* rebalances the mirror. At balance it is off, and its leak through the
-* clamps sets fold_gain at ff_hot, which bounds W/L at 1.
-XMNL  X    VCN  OUTS VSS  sky130_fd_pr__nfet_01v8 W=1    L=1    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ conducts once OUTS falls near GB
+* rebalances the mirror. Near balance both clamps are off, and their leak
+* at ff_hot and 85 C bounds fold_gain.
+XMNL  X    VCN  OUTS VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=16   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ weak, so a low OUTS still turns off the output stage's pair and iq does not rise
 XMPL  X    VCP  OUTS VDD  sky130_fd_pr__pfet_01v8 W=1    L=1    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ conducts once OUTS rises near FB
 
 * power-down parking

@@ -91,10 +91,7 @@ def lines():
     out.append("* search half step")
     for cell in range(BIT_UNIT_CELLS):
         out.append(f"XMUS{'ab'[cell]} BS   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {bit_unit}".rstrip())
-    out.append(f"XMSSB CB   SEARCH BS  VSS  sky130_fd_pr__nfet_01v8 {SWITCH}")
-    out.append(f"XMSSD VDD  SB   BS   VSS  sky130_fd_pr__nfet_01v8 {SWITCH}   $ dump to VDD while idle")
-    out.append(f"XMISP SB   SEARCH VDD VDD  sky130_fd_pr__pfet_01v8 {INV_P}")
-    out.append(f"XMISN SB   SEARCH VSS VSS  sky130_fd_pr__nfet_01v8 {INV_N}")
+    out.append(f"XMSSB CB   SEARCH BS  VSS  sky130_fd_pr__nfet_01v8 {SWITCH}   $ no dump: idle, the unit holds BS at VSS and draws nothing")
     out.append("")
     out.append("* output cascodes")
     out.append(device("XMCA", "FA", "VCN", "CA", "VSS", "nfet", CASCODE_W, CASCODE_L,

@@ -133,10 +133,7 @@ XMUKBb CB   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  a
 * search half step
 XMUSa BS   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMUSb BS   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMSSB CB   SEARCH BS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMSSD VDD  SB   BS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ dump to VDD while idle
-XMISP SB   SEARCH VDD VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
-XMISN SB   SEARCH VSS VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMSSB CB   SEARCH BS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ no dump: idle, the unit holds BS at VSS and draws nothing
 
 * output cascodes
 XMCA  FA   VCN  CA   VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ CA and CB sit 0.3 V to 0.6 V, near DR, at every corner and code

@@ -442,7 +442,7 @@ UNIT_DRAIN = {"F": "CB", "S": "BS", "A": "CA", "B": "CB"}
 
 NET_ORDER = ["VSS", "DL", "DR", "B4", "B3", "B2", "B1", "B0", "BS", "CA", "VDD", "CB",
              "T4B", "T3B", "T2B", "T1B", "T0B", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
-             "SB", "SEARCH", "RUN", "PD"]
+             "SEARCH", "RUN", "PD"]
 
 
 def reference_row(slot_row, column):
@@ -485,10 +485,8 @@ def steering_rows():
                      [nmos("CA", f"TRIM{bit}", f"B{bit}", STEER),
                       nmos("CB", f"T{bit}B", f"B{bit}", STEER),
                       nmos(f"T{bit}B", f"TRIM{bit}", "VSS", INVERT_N)]))
-    rows.append(([pmos("SB", "SEARCH", "VDD", INVERT_P)],
+    rows.append(([],
                  [nmos("CB", "SEARCH", "BS", STEER),
-                  nmos("VDD", "SB", "BS", STEER),
-                  nmos("SB", "SEARCH", "VSS", INVERT_N),
                   nmos("DR", "RUN", "DL", SWITCH_N),
                   nmos("DL", "PD", "VSS", SWITCH_N)]))
     return rows
@@ -583,7 +581,7 @@ def dac_band(core, x, y):
 PORTS = ["VDD", "VSS", "INP", "INN", "VBT", "VCN", "NB", "VREF", "PD", "RUN", "TRIM4", "TRIM3", "TRIM2",
          "TRIM1", "TRIM0", "SEARCH", "FA", "FB", "GA", "GB", "DL", "DR"]
 
-BUS = ["NB", "PD", "RUN", "SEARCH", "SB", "BS",
+BUS = ["NB", "PD", "RUN", "SEARCH", "BS",
        "TRIM4", "T4B", "B4", "TRIM3", "T3B", "B3", "TRIM2", "T2B", "B2",
        "TRIM1", "T1B", "B1", "TRIM0", "T0B", "B0", "CA", "CB",
        "DL", "DR", "VREF", "VBT", "VCN", "INP", "INN", "NTD", "TN", "FA", "VSS", "FB", "TP", "GA", "VDD", "GB"]
