@@ -24,9 +24,9 @@ XMNM2 GB   X    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1.5  L=20   nf=1 ad=0.435 as
 * OUTS is clamped to X as it nears a cascode's triode edge, so the far
 * summing node holds after a large overdrive. The clamp current only
 * rebalances the mirror. Near balance both clamps are off, and their leak
-* at ff_hot and 85 C bounds fold_gain.
-XMNL  X    VCN  OUTS VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=16   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ weak, so a low OUTS still turns off the output stage's pair and iq does not rise
-XMPL  X    VCP  OUTS VDD  sky130_fd_pr__pfet_01v8 W=1    L=1    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ conducts once OUTS rises near FB
+* at 85 C and 1.62 V bounds fold_gain.
+XMNL  X    VCN  OUTS VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=16   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ weak, so a low OUTS still turns the output stage's pair off and iq does not rise
+XMPL  X    VCP  OUTS VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=16   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ weak, since VCP falls with VDD: at W/L 1 fold_gain fell to 637 at 85 C and 1.62 V
 
 * power-down parking
 XMPPA FA   PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
