@@ -72,11 +72,11 @@ MIRROR_N = dict(width=10.0, length=2.0)    # XMNTD and XMNT, 2 fingers each
 UNIT     = dict(width=2.0,  length=8.0)     # reference unit cell
 BIT_CELL = dict(width=2.0,  length=16.0)    # half of a bit, fixed or search unit
 STEER    = dict(width=0.42, length=0.5)
-CASCODE  = dict(width=1.0,  length=0.5)     # XMCA and XMCB
 INVERT_P = dict(width=0.84, length=0.15)
 INVERT_N = dict(width=0.42, length=0.15)
 SWITCH_N = dict(width=0.42, length=0.15)    # XMRS and XMRP
 FEED     = dict(width=9.2,  length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
+CASCODE  = dict(width=1.0,  length=0.5)     # XMCA and XMCB
 
 
 def snap(value):
