@@ -18,6 +18,7 @@ BITS = 5
 
 FEED_W, FEED_L = 18.4, 3
 CASCODE_W, CASCODE_L = 1, 0.5
+KEEP_W, KEEP_L = 0.5, 16
 
 HEADER = """\
 * ---------------------------------------------------------------------------
@@ -28,12 +29,13 @@ HEADER = """\
 * always sinks from FB, so code 16 gives zero. While SEARCH is high one more
 * unit sinks from FB, which raises the trip point by half a step.
 * Every unit reaches FA or FB through one NMOS cascode a side, so the bit
-* lines hold still while the summing nodes swing. A keep-alive unit on each
-* side keeps the cascode's source CA or CB from floating at code 0 and 31.
+* lines hold still while the summing nodes swing. A keep-alive sink on each
+* side, mirrored from NB, keeps the cascode's source CA or CB from floating
+* at code 0 and 31 and holds it near its level while DL wakes up.
 * The reference units' drain DR joins the gate line DL only while RUN is
 * high. During the fast start cmp_dacservo senses DR and drives DL itself.
 
-.subckt cmp_trimdac VDD VSS VBT VCN PD RUN FA FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH DL DR
+.subckt cmp_trimdac VDD VSS VBT VCN NB PD RUN FA FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH DL DR
 """
 
 
@@ -83,10 +85,12 @@ def lines():
     for cell in range(BIT_UNIT_CELLS):
         out.append(f"XMUF{'ab'[cell]} CB   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {bit_unit}".rstrip())
     out.append("")
-    out.append("* keep-alive units")
+    out.append("* keep-alive sinks")
     for side in "AB":
         for cell in range(BIT_UNIT_CELLS):
-            out.append(f"XMUK{side}{'ab'[cell]} C{side}   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {bit_unit}".rstrip())
+            note = ("on NB, so CA and CB settle before DL; units on DL left CB 0.4 V high at wake-up"
+                    if (side, cell) == ("A", 0) else "")
+            out.append(device(f"XMK{side}{'ab'[cell]}", f"C{side}", "NB", "VSS", "VSS", "nfet", KEEP_W, KEEP_L, note))
     out.append("")
     out.append("* search half step")
     for cell in range(BIT_UNIT_CELLS):

@@ -6,12 +6,13 @@
 * always sinks from FB, so code 16 gives zero. While SEARCH is high one more
 * unit sinks from FB, which raises the trip point by half a step.
 * Every unit reaches FA or FB through one NMOS cascode a side, so the bit
-* lines hold still while the summing nodes swing. A keep-alive unit on each
-* side keeps the cascode's source CA or CB from floating at code 0 and 31.
+* lines hold still while the summing nodes swing. A keep-alive sink on each
+* side, mirrored from NB, keeps the cascode's source CA or CB from floating
+* at code 0 and 31 and holds it near its level while DL wakes up.
 * The reference units' drain DR joins the gate line DL only while RUN is
 * high. During the fast start cmp_dacservo senses DR and drives DL itself.
 
-.subckt cmp_trimdac VDD VSS VBT VCN PD RUN FA FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH DL DR
+.subckt cmp_trimdac VDD VSS VBT VCN NB PD RUN FA FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH DL DR
 
 * reference, 10 units and their feed
 XMPR  DR   VBT  VDD  VDD  sky130_fd_pr__pfet_01v8 W=18.4 L=3    nf=1 ad=5.336 as=5.336 pd=37.38 ps=37.38  $ W*L 55 um2 for 1.5 % current sigma, W/L set for a 0.75 mV step at the bit lines' level
@@ -124,11 +125,11 @@ XMIN0 T0B  TRIM0 VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 a
 XMUFa CB   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMUFb CB   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* keep-alive units
-XMUKAa CA   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMUKAb CA   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMUKBa CB   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMUKBb CB   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* keep-alive sinks
+XMKAa CA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=16   nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ on NB, so CA and CB settle before DL; units on DL left CB 0.4 V high at wake-up
+XMKAb CA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=16   nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMKBa CB   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=16   nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMKBb CB   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=16   nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * search half step
 XMUSa BS   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58

@@ -77,6 +77,7 @@ INVERT_N = dict(width=0.42, length=0.15)
 SWITCH_N = dict(width=0.42, length=0.15)    # XMRS and XMRP
 FEED     = dict(width=9.2,  length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
 CASCODE  = dict(width=1.0,  length=0.5)     # XMCA and XMCB
+KEEP     = dict(width=0.5,  length=16.0)    # half of a keep-alive sink
 
 
 def snap(value):
@@ -256,7 +257,7 @@ class Core:
 
     def spines(self, ports):
         """One metal 3 spine a net, pins on the ports."""
-        # NB has no device in the core: it keeps a short spine at the top so that its pin remains.
+        # a net without tracks keeps a short spine at the top, so that its pin remains
         top_level = max(y for _, y in self.tracks)
         for net, xc in self.spine_x.items():
             levels = [y for name, y in self.tracks if name == net] or [top_level]
@@ -412,7 +413,7 @@ def two_row_band(core, x, y, kind, ring_net, lower, upper, row_nets, gate_nets):
 # ---------------------------------------------------------------------------
 # Slots of the inner array, bottom first. Each digit is a unit of that bit,
 # R a reference unit, F the fixed unit, S the search unit, A and B the
-# keep-alive units of the two cascodes and D a dummy.
+# keep-alive sinks of the two cascodes and D a dummy.
 # Every bit is point-symmetric about the centre, where bit 0 sits inside
 # the ten reference units. A ring of dummy slots surrounds the array.
 #
@@ -438,9 +439,10 @@ ARRAY = [
     "434242434",
 ]
 
-UNIT_DRAIN = {"F": "CB", "S": "BS", "A": "CA", "B": "CB"}
+UNIT_DRAIN = {"F": "CB", "S": "BS"}
+KEEP_DRAIN = {"A": "CA", "B": "CB"}
 
-NET_ORDER = ["VSS", "DL", "DR", "B4", "B3", "B2", "B1", "B0", "BS", "CA", "VDD", "CB",
+NET_ORDER = ["VSS", "DL", "NB", "DR", "B4", "B3", "B2", "B1", "B0", "BS", "CA", "VDD", "CB",
              "T4B", "T3B", "T2B", "T1B", "T0B", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
              "SEARCH", "RUN", "PD"]
 
@@ -462,6 +464,8 @@ def cell_for(code, slot_row, column, finger_row):
         return nmos("VSS", "VSS", "VSS", BIT_CELL)
     if code == "D":
         return nmos("VSS", "VSS", "VSS", BIT_CELL)
+    if code in KEEP_DRAIN:
+        return nmos(KEEP_DRAIN[code], "NB", "VSS", KEEP)
     drain = f"B{code}" if code.isdigit() else UNIT_DRAIN[code]
     return nmos(drain, "DL", "VSS", BIT_CELL)
 
