@@ -6,7 +6,7 @@
 
 from pathlib import Path
 
-UNIT_W, UNIT_L = 2, 8
+UNIT_W, UNIT_L = 2, 8.25
 BIT_UNIT_W, BIT_UNIT_L = 2, 16
 BIT_UNIT_CELLS = 2
 SWITCH = "W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42"
@@ -62,7 +62,7 @@ def lines():
     out.append(device("XMPR", "DR", "VBT", "VDD", "VDD", "pfet", FEED_W, FEED_L,
                       "W*L 55 um2 for 1.5 % current sigma, W/L set for a 0.75 mV step at the bit lines' level"))
     for index in range(REFERENCE_UNITS):
-        note = "  $ unit cell, small so the servo loop keeps its phase margin" if index == 0 else ""
+        note = "  $ unit cell, small so the servo loop keeps its phase margin; L 8.25 centres the step" if index == 0 else ""
         out.append(f"XMR{index:<2d} DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 {unit}{note}".rstrip())
     out.append(f"XMRS  DR   RUN  DL   VSS  sky130_fd_pr__nfet_01v8 {SMALL}   $ diode switch, open while the servo runs")
     out.append(f"XMRP  DL   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 {SMALL}   $ park DL at VSS")

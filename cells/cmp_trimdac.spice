@@ -16,16 +16,16 @@
 
 * reference, 10 units and their feed
 XMPR  DR   VBT  VDD  VDD  sky130_fd_pr__pfet_01v8 W=18.4 L=3    nf=1 ad=5.336 as=5.336 pd=37.38 ps=37.38  $ W*L 55 um2 for 1.5 % current sigma, W/L set for a 0.75 mV step at the bit lines' level
-XMR0  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ unit cell, small so the servo loop keeps its phase margin
-XMR1  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMR2  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMR3  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMR4  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMR5  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMR6  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMR7  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMR8  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMR9  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMR0  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8.25 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ unit cell, small so the servo loop keeps its phase margin; L 8.25 centres the step
+XMR1  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8.25 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMR2  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8.25 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMR3  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8.25 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMR4  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8.25 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMR5  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8.25 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMR6  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8.25 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMR7  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8.25 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMR8  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8.25 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMR9  DR   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=8.25 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMRS  DR   RUN  DL   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ diode switch, open while the servo runs
 XMRP  DL   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ park DL at VSS
 

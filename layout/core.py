@@ -69,7 +69,7 @@ TAIL_P   = dict(width=12.5, length=1.0)    # XMPT, 8 fingers
 SWITCH_P = dict(width=12.5, length=1.5)    # XMSW, 24 fingers
 PAIR_N   = dict(width=10.0, length=0.8)    # XMN1 and XMN2, 8 fingers each
 MIRROR_N = dict(width=10.0, length=2.0)    # XMNTD and XMNT, 2 fingers each
-UNIT     = dict(width=2.0,  length=8.0)     # reference unit cell
+UNIT     = dict(width=2.0,  length=8.25)    # reference unit cell
 BIT_CELL = dict(width=2.0,  length=16.0)    # half of a bit, fixed or search unit
 STEER    = dict(width=0.42, length=0.5)
 INVERT_P = dict(width=0.84, length=0.15)

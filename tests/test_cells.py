@@ -67,7 +67,7 @@ def test_trimdac_units():
     assert len(re.findall(r"^XMUS[ab]\s+BS\s+DL\s", text, re.M)) == 2
     assert len(re.findall(r"^XMKA[ab]\s+CA\s+NB\s+VSS\s+VSS\s+\S+\s+W=0.5\s+L=16\s", text, re.M)) == 2
     assert len(re.findall(r"^XMKB[ab]\s+CB\s+NB\s+VSS\s+VSS\s+\S+\s+W=0.5\s+L=16\s", text, re.M)) == 2
-    assert len(re.findall(r"^XMR\d+\s+DR\s+DL\s+VSS\s+VSS\s+\S+\s+W=2\s+L=8\s", text, re.M)) == 10
+    assert len(re.findall(r"^XMR\d+\s+DR\s+DL\s+VSS\s+VSS\s+\S+\s+W=2\s+L=8.25\s", text, re.M)) == 10
 
 
 def test_trimdac_steering():
