@@ -19,7 +19,6 @@ BITS = 5
 FEED_W, FEED_L = 18.4, 3
 CASCODE_W, CASCODE_L = 1, 0.5
 KEEP_W, KEEP_L = 0.5, 16
-PARK_W, PARK_L = 0.42, 1
 
 HEADER = """\
 * ---------------------------------------------------------------------------
@@ -102,12 +101,6 @@ def lines():
     out.append(device("XMCA", "FA", "VCN", "CA", "VSS", "nfet", CASCODE_W, CASCODE_L,
                       "CA and CB sit 0.3 V to 0.6 V, near DR, at every corner and code"))
     out.append(device("XMCB", "FB", "VCN", "CB", "VSS", "nfet", CASCODE_W, CASCODE_L))
-    out.append("")
-    out.append("* power-down parking")
-    out.append(device("XMPCA", "CA", "PD", "VSS", "VSS", "nfet", PARK_W, PARK_L,
-                      "long, so the parks leak little into the DAC while awake"))
-    out.append(device("XMPCB", "CB", "PD", "VSS", "VSS", "nfet", PARK_W, PARK_L))
-    out.append(device("XMPBS", "BS", "PD", "VSS", "VSS", "nfet", PARK_W, PARK_L))
     out.append("")
     out.append(".ends cmp_trimdac")
     return out

@@ -140,9 +140,4 @@ XMSSB CB   SEARCH BS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 a
 XMCA  FA   VCN  CA   VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ CA and CB sit 0.3 V to 0.6 V, near DR, at every corner and code
 XMCB  FB   VCN  CB   VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* power-down parking
-XMPCA CA   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ long, so the parks leak little into the DAC while awake
-XMPCB CB   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMPBS BS   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-
 .ends cmp_trimdac

@@ -78,7 +78,6 @@ SWITCH_N = dict(width=0.42, length=0.15)    # XMRS and XMRP
 FEED     = dict(width=9.2,  length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
 CASCODE  = dict(width=1.0,  length=0.5)     # XMCA and XMCB
 KEEP     = dict(width=0.5,  length=16.0)    # half of a keep-alive sink
-PARK     = dict(width=0.42, length=1.0)     # XMPCA, XMPCB and XMPBS
 
 
 def snap(value):
@@ -492,9 +491,6 @@ def steering_rows():
                       nmos(f"T{bit}B", f"TRIM{bit}", "VSS", INVERT_N)]))
     rows.append(([],
                  [nmos("CB", "SEARCH", "BS", STEER),
-                  nmos("CA", "PD", "VSS", PARK),
-                  nmos("CB", "PD", "VSS", PARK),
-                  nmos("BS", "PD", "VSS", PARK),
                   nmos("DR", "RUN", "DL", SWITCH_N),
                   nmos("DL", "PD", "VSS", SWITCH_N)]))
     return rows
