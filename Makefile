@@ -16,10 +16,19 @@ MAP_JOBS  ?= 2
 FLOW_RUN  ?= build/flow
 export TMPDIR ?= /tmp
 
-.PHONY: all cosim tables gds plot sizing typical offset-map flow test pytest logic-bench logic-reset signoff long-record crossings \
-        datasheet-tables plots wakeup-wave overdrive-delay trim-offsets source-impedance clean
+.PHONY: all requirements cosim tables gds plot sizing typical offset-map flow test pytest logic-bench logic-reset signoff long-record \
+        crossings datasheet-tables plots wakeup-wave overdrive-delay trim-offsets source-impedance clean
 
-all: cosim tables gds typical
+all: requirements cosim tables gds typical
+
+# ---------------------------------------------------------------------------
+# Python packages
+# ---------------------------------------------------------------------------
+# gdstk, scipy, matplotlib and pytest are not on the machine image. pip
+# returns at once when they are already installed.
+
+requirements:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # ---------------------------------------------------------------------------
 # Trim state machine for d_cosim
@@ -100,7 +109,7 @@ flow:
 # Tests
 # ---------------------------------------------------------------------------
 
-test: cosim gds pytest logic-bench signoff
+test: requirements cosim gds pytest logic-bench signoff
 
 pytest: cosim tables
 	$(PYTHON) -m pytest -q tests
