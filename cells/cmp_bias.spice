@@ -9,7 +9,7 @@
 .subckt cmp_bias VDD VSS IBIAS PD PDB NB VBP VBT VCP VCN VREF
 
 * power-down inverter
-XMPI  PDB  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ logic level only
+XMPI  PDB  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ logic level only, L 0.25 for its leakage with PD high
 XMNI  PDB  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * IBIAS diode
@@ -40,7 +40,7 @@ XMNB4B VCNMID VCN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5  L=20   nf=1 ad=0.145 as
 XMNP4 VCN  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ park VCN at VSS
 
 * switch reference VREF, 0.3 uA
-XMPS5 VRS  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ series cut
+XMPS5 VRS  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ series cut, L 0.25 for its leakage with PD high
 XMPB5 VREF VREF VRS  VRS  sky130_fd_pr__pfet_01v8 W=30   L=1.5  nf=1 ad=8.7   as=8.7   pd=60.58 ps=60.58  $ pair L, density for 50/50 at 0.895 V (common_mode bench, tt)
 XMNB5 VREF NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=3    L=8    nf=1 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ three units, 0.3 uA: the line carries the switch's 4 pF of gate
 XMNP5 VREF PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ park VREF at VSS

@@ -32,37 +32,37 @@ XMTBC VSS  TB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4    L=7     nf=1 ad=1.16  a
 * timer edges
 XPTAD TAD  TA   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ long L limits the crowbar of the slow edge
 XNTAD TAD  TA   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XPTAE TAE  TAD  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XPTAE TAE  TAD  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ off with PD high, L 0.35 for its leakage
 XNTAE TAE  TAD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XPTCD TCD  TC   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNTCD TCD  TC   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XPTCE TCE  TCD  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XPTCE TCE  TCD  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNTCE TCE  TCD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XPTBD TBD  TB   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNTBD TBD  TB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XPTBE TBE  TBD  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XPTBE TBE  TBD  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNTBE TBE  TBD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * PA = NOR(PD, TAE)
-XPPA1 PAN  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XPPA1 PAN  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ as XPTAE
 XPPA2 PA   TAE  PAN  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNPA1 PA   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNPA2 PA   TAE  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * HOLD = NOR(PD, TCE)
-XPHO1 HON  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XPHO1 HON  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XPHO2 HOLD TCE  HON  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNHO1 HOLD PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNHO2 HOLD TCE  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * FS = NOR(PD, TBE)
-XPFS1 FSN  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XPFS1 FSN  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XPFS2 FS   TBE  FSN  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNFS1 FS   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNFS2 FS   TBE  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * RUN = NOR(PD, FS)
-XPRU1 RUNN PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XPRU1 RUNN PD   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XPRU2 RUN  FS   RUNN VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNRU1 RUN  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XNRU2 RUN  FS   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42

@@ -23,7 +23,7 @@ XMPY  Y     DRIVE VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  nf=1 ad=0.244 
 XMNY  Y     NB    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=8    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ one NB unit, 0.1 uA
 
 * output inverter
-XMPO  OUT   Y     VDD  VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ drives two inv_1 in 10 ns
+XMPO  OUT   Y     VDD  VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ drives two inv_1 in 10 ns, off with PD high: L 0.15 leaks 52 nA at ff_hot, 0.25 leaks 3 pA
 XMNO  OUT   Y     VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * wake-up balance switch

@@ -11,7 +11,7 @@ BIT_UNIT_W, BIT_UNIT_L = 2, 16
 BIT_UNIT_CELLS = 2
 SWITCH = "W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42"
 SMALL = "W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42"
-INV_P = "W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26"
+INV_P = "W=0.84 L=0.25 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26"   # L 0.25 for its leakage while its input is high
 INV_N = "W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42"
 REFERENCE_UNITS = 10
 BITS = 5

@@ -60,7 +60,7 @@ XMU4_15a B4   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58 
 XMU4_15b B4   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMSA4 B4   T4B  FA   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ PMOS, since FA sits near VDD
 XMSB4 B4   TRIM4 FB   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMIP4 T4B  TRIM4 VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XMIP4 T4B  TRIM4 VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
 XMIN4 T4B  TRIM4 VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * bit 3, 8 units
@@ -82,7 +82,7 @@ XMU3_7a  B3   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58 
 XMU3_7b  B3   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMSA3 B3   T3B  FA   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ PMOS, since FA sits near VDD
 XMSB3 B3   TRIM3 FB   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMIP3 T3B  TRIM3 VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XMIP3 T3B  TRIM3 VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
 XMIN3 T3B  TRIM3 VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * bit 2, 4 units
@@ -96,7 +96,7 @@ XMU2_3a  B2   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58 
 XMU2_3b  B2   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMSA2 B2   T2B  FA   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ PMOS, since FA sits near VDD
 XMSB2 B2   TRIM2 FB   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMIP2 T2B  TRIM2 VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XMIP2 T2B  TRIM2 VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
 XMIN2 T2B  TRIM2 VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * bit 1, 2 units
@@ -106,7 +106,7 @@ XMU1_1a  B1   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58 
 XMU1_1b  B1   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMSA1 B1   T1B  FA   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ PMOS, since FA sits near VDD
 XMSB1 B1   TRIM1 FB   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMIP1 T1B  TRIM1 VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XMIP1 T1B  TRIM1 VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
 XMIN1 T1B  TRIM1 VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * bit 0, 1 units
@@ -114,7 +114,7 @@ XMU0_0a  B0   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58 
 XMU0_0b  B0   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMSA0 B0   T0B  FA   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ PMOS, since FA sits near VDD
 XMSB0 B0   TRIM0 FB   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMIP0 T0B  TRIM0 VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XMIP0 T0B  TRIM0 VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
 XMIN0 T0B  TRIM0 VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * fixed unit
@@ -126,7 +126,7 @@ XMUSa BS   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as
 XMUSb BS   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMSSB BS   SB   FB   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMSSD BS   SEARCH VDD VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ dump to VDD while idle
-XMISP SB   SEARCH VDD VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XMISP SB   SEARCH VDD VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
 XMISN SB   SEARCH VSS VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 .ends cmp_trimdac

@@ -72,7 +72,7 @@ MIRROR_N = dict(width=10.0, length=2.0)    # XMNTD and XMNT, 2 fingers each
 UNIT     = dict(width=2.0,  length=8.0)     # reference unit cell
 BIT_CELL = dict(width=2.0,  length=16.0)    # half of a bit, fixed or search unit
 STEER    = dict(width=0.42, length=0.5)
-INVERT_P = dict(width=0.84, length=0.15)
+INVERT_P = dict(width=0.84, length=0.25)    # L 0.25 for its leakage while its input is high
 INVERT_N = dict(width=0.42, length=0.15)
 SWITCH_N = dict(width=0.42, length=0.15)    # XMRS and XMRP
 FEED     = dict(width=8.55, length=3.0)     # XMPR, 2 fingers beside the tail on the same VBT line
