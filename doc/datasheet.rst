@@ -363,11 +363,13 @@ common mode stays within 2.07 mV (CI row offset_trimmed_corners).
 ------------------------
 
 With PD high every branch is off, OUTS is pulled to VSS and the first
-stage's output to VDD, so OUT is low and no node floats. When PD falls, the
-bias lines charge, the DAC line's fast start brings DL to its level
-(phase A from a replica stack, then a follower servo on the reference
-units), and OUTS is held at X by a transmission gate until the tail has
-settled (HOLD).
+stage's output to VDD, so OUT is low and no node floats. Every PMOS that
+is off with VDD across it while PD is high has a channel of 0.25 um or
+longer, because at 0.15 um such a device leaked up to 52 nA at ff_hot.
+When PD falls, the bias lines charge, the DAC line's fast start brings DL
+to its level (phase A from a replica stack, then a follower servo on the
+reference units), and OUTS is held at X by a transmission gate until the
+tail has settled (HOLD).
 
 .. list-table::
    :header-rows: 1
@@ -376,6 +378,11 @@ settled (HOLD).
    * - Figure
      - Value
      - Source and run
+   * - Supply current into VDD and IBIAS with PD high, trim code 0 or 31,
+       tt / ss_cold / ss_hot / ff_hot
+     - 0.53 / 0.42 / 1.51 / 1.98 nA
+     - extracted core, row pd_current, ``signoff sim
+       signoff/comparator.toml pd_current --samples 0`` on commit 1a0424c
    * - Wake-up to a valid decision at 20 mV, ss_cold
      - 3.70 us
      - extracted core, CI row wakeup

@@ -141,9 +141,9 @@ signoff/pending.
        trim.
      - serious
      - Decisions at 3 mV either side of zero after the live trim.
-     - function_typical with first_stage_inputs_swapped planted fails
-       (pmos_pair_swapped patches the schematic of cmp_input, which the
-       rows no longer simulate, and is listed in signoff/pending). With the
+     - function_typical fails with first_stage_inputs_swapped planted,
+       and with pmos_pair_swapped, which swaps the PMOS pair's gates in the
+       core's layout script and schematic together. With the
        saturated fold the trip point at 0.9 V sits within 10 uV of zero
        without mismatch, so a search one trial late ends within one step of
        code 16 and passes the +-3 mV decisions. decision_one_trial_late is
