@@ -427,3 +427,89 @@ the low branch and never crossed. A larger itl2 let the cold starts
 converge on the low side but not at +15 mV, and the run took 70 s. Loads
 of 1 GOhm on the servo's idle nodes (OT, OO, KS, OS and DC) shortened one
 cold start but did not make the continued points converge faster.
+
+23 Trim step after the bit lines moved down
+-------------------------------------------
+
+With the DAC's outputs brought to FA and FB through cascodes, the bit
+lines sit on the cascodes' sources near 0.45 V in place of about 1.42 V.
+The units then drew 8 % less than before against the same reference, and
+the step at tt fell to 0.688 mV on the schematic, below the 0.69 mV of
+trim_step_process (``signoff sim signoff/core.toml dac_step --corner tt
+--samples 0 --schematic``). The feed was widened to W = 18.4 um. A later
+core run drew one sample of trim_step_corners at 0.646 mV (ff_hot), so
+the reference unit was lengthened to L = 8.25 um, which runs the bit
+units 3 % above it and centres the step without more feed current. Every
+change of the core's geometry also changes the order in which Magic
+writes the extracted devices, and with it every sample's mismatch draw.
+Parks that held CA, CB and the search unit's drain at VSS in power-down
+moved one trim_step_corners sample to 0.861 mV at ss_cold and were taken
+out again, so those nodes are left undriven while PD is high.
+
+24 Clamps that cut the summing stage's gain
+-------------------------------------------
+
+The swing limiter is a pair of clamps between OUTS and the mirror diode X,
+an NMOS with its gate on VCN and a PMOS with its gate on VCP. Clamps of
+W/L 40 and 80 held OUTS between 0.59 V and 1.03 V after the 100 mV
+overdrive, but near balance their weak-inversion conductance exceeded the
+stage's own output conductance, and fold_gain fell to 37 at 85 C and
+1.62 V (offset_map bench on the extracted core). A W/L 1 low-side clamp held OUTS at 0.38 V in
+the low output state, where the output stage's pair then drew 6 to 11 nA
+and the quiescent current rose to 5.347 uA against 5.3345 uA before the
+limiter. VCP falls with VDD, so a W/L 1 high-side clamp conducted at
+balance and fold_gain fell to 637 at tt, 85 C, 1.62 V and 0.1 V common
+mode. Both clamps are now W/L 0.42/16. They keep fold_gain above 2977 and
+the quiescent current at 5.334 uA, but they no longer keep the fold's
+cascodes out of triode. At ss_hot, after the 100 mV overdrive, GB still
+falls to 0.245 V and FB rises to 1.48 V, against 0.12 V and 1.54 V before.
+The delay row is carried by the DAC's cascodes, which keep the bit lines
+off the summing nodes (section 6 of the design review).
+
+25 Keep-alive units that held DL back at wake-up
+------------------------------------------------
+
+The first keep-alive current of each cascode was one more DAC unit on DL.
+In power-down DL is parked at VSS, so these units were off while CA and CB
+charged to about 0.77 V, and at wake-up they drained them for about 4 us.
+DL settled 3.4 mV low, and on the extracted core at ss_cold dac_line_settled read 4.33 mV
+against 4 mV and wakeup_trimmed 5.66 us against 5 us (``signoff sim
+signoff/comparator.toml dac_wake --corner ss_cold --samples 0``, and the
+same for wakeup_trimmed). The keep-alive sinks are now two W/L 0.5/16
+cells a side on NB, about 50 nA a side, which gave 1.10 mV and 3.88 us.
+
+26 Keep-alive sinks shorted to VSS in the layout
+------------------------------------------------
+
+The keep-alive sinks first sat in one finger row of two array slots, with
+a VSS dummy in each slot's other row. The two rows of a slot share one
+drain channel, so the dummy's drain strap met the sink's, and LVS found CA
+and CB shorted to VSS. Both finger rows of those slots now hold a sink
+cell.
+
+27 Supply current in power-down
+-------------------------------
+
+On the extracted core the new pd_current bench read 144 nA at code 0 and 328 nA at code 31 at
+ff_hot, against 20 nA (``signoff sim signoff/comparator.toml pd_current
+--corner ff_hot --samples 0``). Every PMOS of L = 0.15 um that sits off
+with VDD across it leaked, and the leakage rises steeply with width: at
+ff_hot 3.7 nA at W = 0.42 um, 37 nA at 0.84 um and 52 nA at 1 um. The
+worst were the output inverter's and the PD inverter's PMOS (52 nA each),
+the bit inverters (37 nA each at code 31), the fast start's timer edges
+and gates (22 nA in all) and the VREF branch's series cut (15.6 nA). At
+L = 0.25 um a W of 0.84 to 1 um leaks 3 to 4 pA, and at L = 0.35 um a W
+of 0.42 um about 1 pA. Those lengths were given to every such device. The
+worst corner now reads 1.98 nA, OUT's edges are no slower, and the
+wake-up at ss_cold is 17 ns longer.
+
+28 A planted fault that missed the simulated view
+-------------------------------------------------
+
+The fault pmos_pair_swapped edited only the schematic of cmp_input, while
+the rows simulate the core extracted from its layout, so the fault never
+reached the simulated circuit and was not caught. The patch now swaps the
+PMOS pair's gates in layout/core.py and in the schematic together, the
+core is drawn again before the run, LVS matches, and function_typical
+reads 2 errors on the faulted copy (both decisions at 0.1 V common mode
+inverted).
