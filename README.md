@@ -15,8 +15,10 @@ mode rises, so the two pairs share one tail and the 50/50 point lies at the
 trim common mode. Both pairs fold into a folded-cascode summing stage with
 its current sources held in saturation, whose single-ended output OUTS is
 compared with the mirror diode X by a small pair, then driven rail to rail.
-The trim DAC sinks binary-weighted unit currents from either summing node.
-After power-down its gate line DL is brought back by a fast start: a
+The trim DAC sinks binary-weighted unit currents from either summing node,
+steered by NMOS switches onto one NMOS cascode a side, so its bit lines hold
+still while the summing nodes swing, and two weak clamps from OUTS to X
+limit the summing output's swing after a large overdrive. After power-down its gate line DL is brought back by a fast start: a
 replica stack lands it in phase A, then a follower servo drives the
 reference units' own gate until their drain DR sinks the feed, and the
 reference's diode switch closes. OUTS is held at X until the tail has
