@@ -73,7 +73,10 @@ source benches/native_dc.cmd
 * Each sweep starts cold at -15 mV, where Newton needs thousands of
 * iterations, so up to four of its first points fall back to gmin stepping.
 * Every sweep therefore holds its first five points at -15 mV, and the echo
-* before it lets the post script count its fall-backs.
+* before it lets the post script count its fall-backs. A 1 mV step of the
+* coarse sweep swings the output from rail to rail, and some samples fall
+* back there, once at each crossing. The coarse crossings only place the
+* fine windows, and a misplaced window holds no crossing and fails the run.
 
 * coarse, 1 mV up to +15 mV and back to -15 mV
 alter VSTART dc=-15m

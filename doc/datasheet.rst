@@ -62,9 +62,11 @@ common-centroid block; the other blocks are hand-written schematics.
    * - cmp_core
      - PMOS and NMOS input pairs with one switched tail, the trim DAC's 31
        bit units, fixed and search units, its 10 reference units and their
-       feed and diode switch, the steering switches and bit inverters.
+       feed and diode switch, the NMOS steering switches and bit inverters,
+       and one output cascode a side with its keep-alive sink.
    * - cmp_fold
-     - Folded-cascode summing stage with the NMOS mirror and output OUTS.
+     - Folded-cascode summing stage with the NMOS mirror, output OUTS and
+       two clamps from OUTS to X that limit its swing.
    * - cmp_out
      - First stage comparing OUTS with X, OUTS held at X during wake-up,
        output inverter driving OUT.
@@ -293,7 +295,11 @@ corner, supply and temperature, is plotted below (``make offset-map``).
 
 Bit k of the code steers 2^k units from summing node B to node A, and one
 fixed unit always sinks from B, so the correction is (2 code - 32) unit
-currents and code 16 gives none. A higher code lowers the trip point. While
+currents and code 16 gives none. The units sink through NMOS switches and
+one NMOS cascode a side, whose gate is the fold's cascode bias VCN, so the
+bit lines sit at 0.34 V to 0.53 V and hold still while the summing nodes
+swing during a decision. A keep-alive sink of about 50 nA on each cascode
+keeps its source defined at codes 0 and 31. A higher code lowers the trip point. While
 SEARCH is high, one more unit raises the trip point by half a step, so the
 search ends on the code nearest zero residual. The range at the trim
 condition is about -12 mV to +11.25 mV.
@@ -363,7 +369,10 @@ common mode stays within 2.07 mV (CI row offset_trimmed_corners).
 ------------------------
 
 With PD high every branch is off, OUTS is pulled to VSS and the first
-stage's output to VDD, so OUT is low and no node floats. Every PMOS that
+stage's output to VDD, so OUT is low and no node of the signal path
+floats. The DAC's cascode sources, its bit lines and the search unit's
+drain are left undriven in power-down and are recharged within the
+wake-up figures below. Every PMOS that
 is off with VDD across it while PD is high has a channel of 0.25 um or
 longer, because at 0.15 um such a device leaked up to 52 nA at ff_hot.
 When PD falls, the bias lines charge, the DAC line's fast start brings DL
@@ -591,10 +600,16 @@ The figures below miss a target, or are met only under a condition.
    * - Item
      - Figure
      - Status
-   * - Delay at 10 mV, stretch target 1.5 us
-     - 2.66 us, falling edge at ss_hot
-     - missed. The bit lines' wiring (30 to 147 fF a line) loads the
-       summing nodes through the steering switches.
+   * - Fold cascodes after a 100 mV overdrive
+     - GB at 0.245 V and FB at 1.48 V, ss_hot
+     - the swing limiter's clamps are kept weak, because wider clamps cut
+       the summing stage's gain at 85 C, so one cascode still leaves
+       saturation after a large overdrive. The delay rows are met.
+   * - Undriven nodes
+     - DAC cascode sources, bit lines and search unit drain in
+       power-down; the servo's idle nodes while it is off
+     - no row. Each is recharged or left unused within the wake-up and
+       DC figures of this datasheet.
    * - gm_total across the input range
      - 20.1 % spread at tt, against 15 %
      - not a row. The trimmed offset at every common mode is met.

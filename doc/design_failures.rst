@@ -419,6 +419,19 @@ bench's trip search now runs in the same mode, with HSPICE compatibility
 restored before its steps. At tt its fall-backs went from 86 to 7 and its
 CPU from 55 s to 20 s, and its delays at the four corners are unchanged.
 
+The first whole CI run with this bench (on the circuit with the DAC's
+cascodes) failed 7 of 80 offset runs on the gate itself, at tt sample 15
+and at five samples of ff_hot at 1.98 V and 27 C. Their coarse sweeps fell
+back 6 times: three times in the lead-in and once or twice at its
+crossings, found by cutting the sweep short at 4, 20, 34 and 50 points in
+copies of the run. itl2 = 1000 did not change those counts. A 1 mV step
+swings the output from rail to rail there. The coarse sweep only places
+the fine windows, and a window placed from a point that lost its state
+holds no crossing, so the run fails. The post script therefore allows the
+coarse sweep one more fall-back at each of its two crossings and holds the
+fine sweep to its lead-in. Those 80 runs then all give values, with
+hyst_mv -0.0010 mV in 76 and 0.0190 mV in 4.
+
 Three attempts came first. Four separate sweeps in ngspice's own mode,
 each with five lead-in points, took 11.2 s and gave the same figures, but
 each fine sweep started cold near its crossing, and with the planted

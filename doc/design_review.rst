@@ -410,3 +410,116 @@ core was drawn. The cases below were found while building them. Status
      - trim_step_process (core configuration); planted fault
        reference_nine_units, whose step the model bench prints as step_mv.
      - covered
+
+6 Findings on the drawn core and the next stage
+-----------------------------------------------
+
+The design with its core drawn was reviewed once every binding row was met
+on the extracted core, together with the plan's next stage: speed,
+convergence, power-down current, the drawn fold and output stage, a
+glitch-free wake-up, programmable hysteresis and a fast mode. Status
+"covered" means that the named row runs in CI and is met. "Open" means
+that the part belongs to later work and is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-29
+     - After the 100 mV overdrive before each step the fold's cascode on
+       one side is in triode, and its summing node moves with OUTS
+       together with the DAC's bit lines (30 to 147 fF a line), so the
+       falling edge took 2.66 us at ss_hot.
+     - serious
+     - The DAC's units sink through NMOS steering switches and one NMOS
+       cascode a side, gate on VCN, so the bit lines hold still. Two weak
+       clamps from OUTS to X limit the summing output's swing.
+     - delay and delay_stretch rows at every corner on both edges
+       (DELAY_WORST); delay bench at ss_hot with FA, FB, GA, GB and OUTS
+       saved (SWING_RUN).
+     - covered for delay. The clamps are kept weak for the stage's gain,
+       so one cascode still leaves saturation after a large overdrive
+       (design failure 24)
+   * - DR-30
+     - Every DC point fell back to gmin stepping, so the offset bench's
+       sweeps kept no state and could not show hysteresis. The cause is
+       signoff's HSPICE compatibility mode, in which ngspice solves each
+       dc point afresh.
+     - serious
+     - The offset bench, and the delay bench's trip search, leave that
+       mode once the netlist is read, run one coarse and one fine sweep
+       along an up-and-down path with five lead-in points, and fail on a
+       fall-back beyond them (design failure 22).
+     - project row no_hysteresis (NOHYST) at every corner over 20
+       samples; planted fault positive_feedback, caught by it; offset
+       bench CPU at tt 10.0 s against 70 s.
+     - covered
+   * - DR-31
+     - Power-down current reached 132 nA at ff_hot from minimum-length
+       logic that stays powered.
+     - minor
+     - Every PMOS that sits off with VDD across it has L of 0.25 um or
+       more (0.35 um in the fast start's timers).
+     - project row pd_current at every corner (PDCURRENT).
+     - covered
+   * - DR-32
+     - pmos_pair_swapped edited the schematic only, which the rows no
+       longer simulate.
+     - serious
+     - The patch swaps the gates in layout/core.py and in the schematic
+       together.
+     - [[fault]] pmos_pair_swapped, caught by function_typical.
+     - covered
+   * - DR-33
+     - OUT toggles four times during the slowest wake-up.
+     - minor
+     - OUT held low until the wake-up decision is valid.
+     - wakeup bench counting OUT's edges before its valid time.
+     - open, later work
+   * - DR-34
+     - An NMOS cascode above PMOS steering switches starves the DAC at
+       ss_cold (bit 4 passes 3.2 of 31.2 nA at code 31).
+     - serious
+     - NMOS steering switches driven to VDD under the cascodes, bit lines
+       near 0.34 to 0.53 V, a keep-alive sink of about 50 nA on each
+       cascode.
+     - project row dac_range at every corner (DACRANGE); trim_step,
+       trim_step_corners and trim_step_process on the extracted core.
+     - covered
+   * - DR-35
+     - A fast mode with the same trim code misses the trimmed offset.
+     - serious
+     - Switched copies with their own trim code.
+     - fast-mode offset rows.
+     - open, later work
+   * - DR-36
+     - FAST changing while powered leaves DL off its level.
+     - serious
+     - FAST changes only while PD is high; timers charged from NB.
+     - wake-up and DL rows in the fast mode.
+     - open, later work
+   * - DR-37
+     - Mode rows at every corner and sample would add hours to CI.
+     - serious
+     - Mode rows in CI at tt and one worst corner with at most 5 samples;
+       full grids as make targets.
+     - CI time on 8 and 2 cores in the README (CITIME).
+     - covered for the CI time; mode rows open, later work
+   * - DR-38
+     - A hysteresis current sunk from a summing node starves the fold.
+     - minor
+     - Sourced by a PMOS into the opposite node.
+     - mirror_margin_mv with hysteresis at its largest level.
+     - open, later work
+   * - DR-39
+     - Function and wake-up decisions fall inside a hysteresis band.
+     - minor
+     - Those rows run at hysteresis level 0.
+     - the rows as configured.
+     - open, later work

@@ -20,6 +20,7 @@ DIRECTIONS     = {"up": 1, "down": -1}
 FALLBACK       = re.compile(r"Starting (dynamic gmin|true gmin|spice3 gmin|"
                             r"source) stepping")
 STEPPING_FAIL  = re.compile(r"stepping failed")
+CROSSINGS      = 2
 SWEEP_MARK     = re.compile(r"^sweep (\w+)\s*$")
 
 # A step may differ from the declared one by 1 %, because wrdata prints nine
@@ -176,8 +177,12 @@ def sweep_fallbacks(text, sweeps):
     return counts
 
 
-def check_fallbacks(path, sweeps, lead):
-    """Fail when a sweep fell back beyond its lead-in points."""
+def check_fallbacks(path, sweeps, lead, coarse=()):
+    """Fail when a sweep fell back beyond its lead-in points.
+
+    A sweep named in coarse may also fall back once at each of its two
+    crossings, where one step swings the output from rail to rail.
+    """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -188,11 +193,13 @@ def check_fallbacks(path, sweeps, lead):
         counts = sweep_fallbacks(text, sweeps)
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
-    over = {name: count for name, count in counts.items() if count > lead}
+    over = {name: count for name, count in counts.items()
+            if count > lead + (CROSSINGS if name in coarse else 0)}
     if over:
         listed = ", ".join(f"{name} {count}" for name, count in over.items())
         raise ValueError(f"{path}: fall-backs to gmin stepping beyond the "
-                         f"{lead} lead-in points of a sweep ({listed})")
+                         f"{lead} lead-in points of a sweep and the "
+                         f"crossings of a coarse one ({listed})")
     return counts
 
 
@@ -226,6 +233,9 @@ def main(argv=None):
     parser.add_argument("--lead", type=int, default=0,
                         help="lead-in points at the start of each sweep, "
                              "where a fall-back is allowed")
+    parser.add_argument("--coarse", default="",
+                        help="comma-separated sweeps that only place the fine "
+                             "windows, allowed one fall-back at each crossing")
     options = parser.parse_args(argv)
 
     try:
@@ -234,7 +244,11 @@ def main(argv=None):
             sweeps = [name for name in options.sweeps.split(",") if name]
             if not sweeps:
                 raise ValueError("--log needs the sweeps' names in --sweeps")
-            check_fallbacks(options.log, sweeps, options.lead)
+            coarse = [name for name in options.coarse.split(",") if name]
+            unknown = set(coarse) - set(sweeps)
+            if unknown:
+                raise ValueError(f"--coarse names unknown sweeps {sorted(unknown)}")
+            check_fallbacks(options.log, sweeps, options.lead, coarse)
         up   = sweep_crossing(options.up, options.vdd, "up", options.step,
                               options.span, options.input, options.column)
         down = sweep_crossing(options.down, options.vdd, "down",

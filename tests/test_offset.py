@@ -408,3 +408,29 @@ def test_point_that_steps_twice_is_one_fallback(tmp_path):
                    "sweep fine_up\nsweep end\n")
     assert offset.check_fallbacks(log, SWEEPS, 5) == {"coarse_up": 2,
                                                        "fine_up": 0}
+
+
+def test_coarse_sweep_may_fall_back_at_its_crossings(tmp_path):
+    log = write_log(tmp_path / "run.log", ("coarse_up", 7), ("fine_up", 5))
+    counts = offset.check_fallbacks(log, SWEEPS, 5, ["coarse_up"])
+    assert counts == {"coarse_up": 7, "fine_up": 5}
+    write_log(log, ("coarse_up", 8), ("fine_up", 5))
+    with pytest.raises(ValueError, match="coarse_up 8"):
+        offset.check_fallbacks(log, SWEEPS, 5, ["coarse_up"])
+
+
+def test_fine_sweep_gets_no_crossing_allowance(tmp_path):
+    log = write_log(tmp_path / "run.log", ("coarse_up", 5), ("fine_up", 6))
+    with pytest.raises(ValueError, match="fine_up 6"):
+        offset.check_fallbacks(log, SWEEPS, 5, ["coarse_up"])
+    write_log(log, ("coarse_up", 7), ("fine_up", 3))
+    with pytest.raises(ValueError, match="coarse_up 7"):
+        offset.check_fallbacks(log, SWEEPS, 5)
+
+
+def test_command_names_only_known_coarse_sweeps(sweep_files, tmp_path, capsys):
+    log = write_log(tmp_path / "run.log", ("coarse_up", 7), ("fine_up", 0))
+    more = ["--log", str(log), "--sweeps", ",".join(SWEEPS), "--lead", "5"]
+    assert offset.main(arguments(*sweep_files, *more, "--coarse", "coarse_up")) == 0
+    assert offset.main(arguments(*sweep_files, *more, "--coarse", "coarse")) != 0
+    assert "unknown" in capsys.readouterr().err
