@@ -441,8 +441,9 @@ that the part belongs to later work and is not built.
        cascode a side, gate on VCN, so the bit lines hold still. Two weak
        clamps from OUTS to X limit the summing output's swing.
      - delay and delay_stretch rows at every corner on both edges
-       (DELAY_WORST); delay bench at ss_hot with FA, FB, GA, GB and OUTS
-       saved (SWING_RUN).
+       (0.80 us worst, falling edge at ss_hot, CI run of f827d95); delay bench at ss_hot with FA, FB, GA, GB and OUTS
+       saved (``signoff sim signoff/comparator.toml delay --corner ss_hot
+       --samples 0`` with the nodes written out).
      - covered for delay. The clamps are kept weak for the stage's gain,
        so one cascode still leaves saturation after a large overdrive
        (design failure 24)
@@ -456,7 +457,7 @@ that the part belongs to later work and is not built.
        mode once the netlist is read, run one coarse and one fine sweep
        along an up-and-down path with five lead-in points, and fail on a
        fall-back beyond them (design failure 22).
-     - project row no_hysteresis (NOHYST) at every corner over 20
+     - project row no_hysteresis (-0.001 to 0.019 mV over 80 runs, CI run of f827d95) at every corner over 20
        samples; planted fault positive_feedback, caught by it; offset
        bench CPU at tt 10.0 s against 70 s.
      - covered
@@ -466,7 +467,7 @@ that the part belongs to later work and is not built.
      - minor
      - Every PMOS that sits off with VDD across it has L of 0.25 um or
        more (0.35 um in the fast start's timers).
-     - project row pd_current at every corner (PDCURRENT).
+     - project row pd_current at every corner (1.72 nA worst at ff_hot, CI run of f827d95).
      - covered
    * - DR-32
      - pmos_pair_swapped edited the schematic only, which the rows no
@@ -489,7 +490,7 @@ that the part belongs to later work and is not built.
      - NMOS steering switches driven to VDD under the cascodes, bit lines
        near 0.34 to 0.53 V, a keep-alive sink of about 50 nA on each
        cascode.
-     - project row dac_range at every corner (DACRANGE); trim_step,
+     - project row dac_range at every corner (1.59 % worst at tt, CI run of f827d95); trim_step,
        trim_step_corners and trim_step_process on the extracted core.
      - covered
    * - DR-35
@@ -509,7 +510,7 @@ that the part belongs to later work and is not built.
      - serious
      - Mode rows in CI at tt and one worst corner with at most 5 samples;
        full grids as make targets.
-     - CI time on 8 and 2 cores in the README (CITIME).
+     - CI time on 8 and 2 cores in the README (the README, section 5).
      - covered for the CI time; mode rows open, later work
    * - DR-38
      - A hysteresis current sunk from a summing node starves the fold.
