@@ -27,8 +27,8 @@ Every figure below names its source: the extracted core with the other
 blocks on schematic ("extracted core"), the schematic alone, the
 error-and-noise model, or the RTL and routed logic. It also names the run
 that made it. Figures said to be from CI come from ``.ci/run`` on a fresh
-clone, whose tables are written into section 5 by ``make
-datasheet-tables``.
+clone of commit f827d95, whose tables are written into section 5 by
+``make datasheet-tables``.
 
 2 Block diagram
 ---------------
@@ -239,22 +239,23 @@ Typical values at tt, 1.8 V and 27 C, are listed below.
      - Typical
      - Source and run
    * - Quiescent current, OUT high / low, with IBIAS
-     - 5.06 / 5.34 uA
+     - 5.21 / 5.33 uA
      - extracted core, CI row quiescent_current
    * - Delay at 10 mV overdrive, rising / falling
-     - 1.18 / 1.99 us
+     - 0.65 / 0.66 us
      - extracted core, CI row delay
    * - Offset before trim at 0.9 V, sigma of 20 samples
-     - 1.43 mV
+     - 1.47 mV
      - extracted core, model bench in CI (raw offset at code 16)
    * - Offset after trim at the trim condition, worst of 20 samples
-     - 0.35 mV
+     - 0.37 mV
      - extracted core, CI row offset_trimmed
    * - Input noise over the summing output's noise bandwidth
-     - 24.5 uV rms
+     - 24.6 uV rms
      - extracted core, CI row input_noise (estimate from .noise)
 
-A longer mismatch run, outside CI, on commit 5fe7177, is given below (Long
+A longer mismatch run, outside CI, on commit 5fe7177, before the DAC's
+outputs were cascoded, is given below (Long
 mismatch record, ``make long-record``). No sample misses a limit where its
 row applies. The offset after trim at 0.9 V is held to 1.5 mV at the trim
 condition only, and at ss_cold and ff_hot the part is trimmed at that
@@ -322,34 +323,34 @@ below.
      - Value
      - Source and run
    * - Step without mismatch, tt / ss / ff
-     - 0.750 / 0.768 / 0.732 mV
+     - 0.747 / 0.767 / 0.729 mV
      - extracted core, CI row trim_step_process
    * - Step over 20 samples, tt
-     - 0.722 to 0.798 mV
+     - 0.688 to 0.783 mV
      - extracted core, ``signoff sim signoff/core.toml dac_step``, CI row
        trim_step
    * - Step over 20 samples, ss_cold / ff_hot
-     - 0.740 to 0.818 mV / 0.705 to 0.780 mV
+     - 0.707 to 0.804 mV / 0.671 to 0.764 mV
      - same bench, CI row trim_step_corners
    * - Mean step over all 31 units, sigma
-     - 2.6 %
+     - 2.7 %
      - model bench, 20 samples at tt (``signoff sim
        signoff/comparator.toml model --corner tt``)
    * - Bit 0 weight, sigma
-     - 1.4 % of a step
+     - 1.0 % of a step
      - same run
    * - Step at -40 C / 85 C relative to 27 C, tt
-     - 0.718 / 1.280
-     - model bench at tt, no mismatch (``signoff sim
-       signoff/comparator.toml model --corner tt --samples 0``)
+     - 0.686 / 1.308
+     - model bench at tt, mean of its 20 samples in CI
    * - Same, ss / ff at 1.8 V
      - 0.730 / 1.277, 0.703 / 1.279
      - ``signoff sim signoff/comparator.toml model --corner
-       ss_cold,ff_hot --samples 0 --at temp=27 --at vdd=1.8``
+       ss_cold,ff_hot --samples 0 --at temp=27 --at vdd=1.8`` on commit
+       5fe7177, before the DAC's outputs were cascoded
 
-The step at the MSB transition spreads by 3.1 % sigma over the 60 samples
-of the three corners, because it compares 16 units with 14. Every one of
-the 60 lies within 0.65 to 0.85 mV.
+The step at the MSB transition spreads by 2.9 % sigma at each of the three
+corners over their 20 samples, because it compares 16 units with 14. Every
+one of the 60 lies within 0.65 to 0.85 mV.
 
 The trimmed offsets of 20 samples at tt, at 0.9 V and the largest of the
 three common modes, are plotted below (``make trim-offsets``).
@@ -363,7 +364,7 @@ The step drifts with temperature by about -28 % at -40 C and +28 % at 85 C,
 because the unit current follows IBIAS while the pairs' gm falls with
 temperature. A part trimmed 5 codes from 16 therefore moves by about
 1.05 mV at either temperature end. The trimmed offset at every corner and
-common mode stays within 2.07 mV (CI row offset_trimmed_corners).
+common mode stays within 1.61 mV (CI row offset_trimmed_corners).
 
 7 Power-down and wake-up
 ------------------------
@@ -389,20 +390,19 @@ tail has settled (HOLD).
      - Source and run
    * - Supply current into VDD and IBIAS with PD high, trim code 0 or 31,
        tt / ss_cold / ss_hot / ff_hot
-     - 0.53 / 0.42 / 1.51 / 1.98 nA
-     - extracted core, row pd_current, ``signoff sim
-       signoff/comparator.toml pd_current --samples 0`` on commit 1a0424c
+     - 0.41 / 0.32 / 1.32 / 1.72 nA
+     - extracted core, CI row pd_current
    * - Wake-up to a valid decision at 20 mV, ss_cold
-     - 3.70 us
+     - 3.78 us
      - extracted core, CI row wakeup
    * - Wake-up at 5 mV, codes 0 and 31, 20 samples at tt and ss_cold
-     - 4.58 us worst
+     - 4.61 us worst
      - extracted core, CI row wakeup_trimmed
    * - DL within its own final level, 5 us after PD falls
-     - 1.84 mV worst
+     - 1.85 mV worst
      - extracted core, CI row dac_line_settled
    * - Phase margin of the DAC line servo
-     - 63.0 degrees worst (ss_cold)
+     - 61.7 degrees worst (ss_cold)
      - extracted core, CI row servo_stability
    * - DL after a 0.2 us PD pulse
      - 1.48 mV worst (fs, 85 C, 1.98 V)
@@ -448,25 +448,25 @@ run that made them.
      - Value
      - Source and run
    * - Model against transistors after trim
-     - 0.175 mV worst (limit 0.4)
+     - 0.142 mV worst (limit 0.4)
      - model bench, 20 samples at tt, CI row model_agreement
    * - Codes chosen by the transistors / by the model
-     - 11 to 19 / 11 to 19
+     - 13 to 21 / 13 to 21
      - same run
    * - Trim yield to 1.5 mV
      - 100 % of 1000 draws
      - yield bench, CI row trim_yield
    * - Residual after trim, sigma / worst
-     - 0.211 / 0.431 mV
+     - 0.217 / 0.493 mV
      - same run
    * - Raw offset, mean / sigma
-     - -0.08 / 1.27 mV
+     - -0.21 / 1.56 mV
      - 20 block simulations of seeds 101 to 120 in the yield bench
    * - Mean step over the whole range, mean / sigma
-     - 0.753 mV / 2.01 %
+     - 0.757 mV / 2.23 %
      - same
    * - Unit sigma, from bit 0's weight over the mean step
-     - 1.0 %
+     - 1.38 %
      - same
 
 The model's worst disagreement comes from the pairs' large-signal
@@ -476,8 +476,8 @@ balance, where the pairs give about 1 % less current for a given input.
 Input noise is an estimate from .noise at the DC trip point, because
 ngspice has no periodic noise analysis. It is integrated over the summing
 output's own noise bandwidth, from 0.1 Hz, with only the kit's transistors
-making noise. Most of it is 1/f noise, with 1850 nV/rtHz at 10 Hz against
-170 nV/rtHz at 10 kHz at tt.
+making noise. Most of it is 1/f noise, with 1838 nV/rtHz at 10 Hz against
+173 nV/rtHz at 10 kHz at tt.
 
 .. list-table::
    :header-rows: 1
@@ -489,28 +489,28 @@ making noise. Most of it is 1/f noise, with 1850 nV/rtHz at 10 Hz against
      - At 10 Hz (nV/rtHz)
      - At 10 kHz (nV/rtHz)
    * - tt
-     - 24.46
-     - 7370
-     - 1850
-     - 170.3
+     - 24.59
+     - 7561
+     - 1838
+     - 172.7
    * - ss_cold
-     - 23.62
-     - 12265
-     - 1649
-     - 142.6
+     - 23.53
+     - 12077
+     - 1639
+     - 143.9
    * - ss_hot
-     - 25.52
-     - 6476
-     - 1930
-     - 191.1
+     - 25.32
+     - 6263
+     - 1916
+     - 193.5
    * - ff_hot
-     - 29.59
-     - 8227
-     - 2210
-     - 198.9
+     - 29.97
+     - 8519
+     - 2207
+     - 203.5
 
 The noise figures come from the noise bench at each corner in the CI run
-of commit 5fe7177, which gives the CI row input_noise. Alone it runs as
+of commit f827d95, which gives the CI row input_noise. Alone it runs as
 ``signoff sim signoff/comparator.toml noise --corner C``.
 
 The delay against overdrive at tt, 0.9 V, without mismatch, is listed
@@ -570,10 +570,10 @@ signoff/core.toml).
      - Value
      - Source
    * - Core area (bounding box)
-     - 51743 um2
+     - 52764 um2
      - drawn layout, CI
    * - Wiring capacitance of the core
-     - 2201 fF
+     - 2223 fF
      - extraction, CI
 
 .. figure:: core_layout.png
@@ -601,7 +601,8 @@ The figures below miss a target, or are met only under a condition.
      - Figure
      - Status
    * - Fold cascodes after a 100 mV overdrive
-     - GB at 0.245 V and FB at 1.48 V, ss_hot
+     - GB at 0.245 V and FB at 1.48 V, ss_hot (delay bench at ss_hot
+       without mismatch on commit f827d95, nodes written out)
      - the swing limiter's clamps are kept weak, because wider clamps cut
        the summing stage's gain at 85 C, so one cascode still leaves
        saturation after a large overdrive. The delay rows are met.
@@ -620,4 +621,4 @@ The figures below miss a target, or are met only under a condition.
        start and measures nothing.
    * - Step drift with temperature
      - -28 % at -40 C, +28 % at 85 C
-     - inside offset_trimmed_corners (2.07 mV of 5 mV)
+     - inside offset_trimmed_corners (1.61 mV of 5 mV)

@@ -93,56 +93,65 @@ timers' length. Only a 2 us ramp is characterised (the powerup bench).
 
 ## 3 Results
 
-The figures below come from the specification check of the 8-core CI run
-of commit 5fe7177 (`signoff run signoff/comparator.toml` and `signoff run
-signoff/core.toml` in `.ci/run` on a fresh clone; their tables are
-`build/signoff/NAME/spec/table.md`). The datasheet, `doc/datasheet.rst`,
-gives every row at each corner from the same run, with the other figures of
-the IP and the runs that made them. In the comparator's rows the core is
+The figures below come from the specification check of the CI run of
+commit f827d95 on a fresh clone (`signoff run signoff/comparator.toml` and
+`signoff run signoff/core.toml` in `.ci/run`; their tables are
+`build/signoff/NAME/spec/table.md`). Both configurations ended in SIGNOFF
+PASS. The final commit differs from it only in no_hysteresis, which CI now
+holds at 5 samples a corner, and in documents. The datasheet,
+`doc/datasheet.rst`, gives every row at each corner, with the other figures
+of the IP and the runs that made them. In the comparator's rows the core is
 simulated from its extracted layout and every other block from its
 schematic with estimated wire loads, which signoff reports as "met on the
 schematic". The trim step rows run on the extracted core alone.
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
-| quiescent_current | 6 uA | 5.33 uA | tt, both output states | extracted core |
-| delay | 3 us | 2.66 us (falling edge, ss_hot) | every corner, both edges | extracted core |
-| offset_untrimmed | 10 mV either sign | -5.27 to +2.41 mV | 20 samples at tt, ss_cold, ff_hot, 27 C | extracted core |
-| offset_trimmed | 1.5 mV | 0.35 mV | 20 samples at tt | extracted core |
-| offset_trimmed_corners | 5 mV | 2.07 mV | 20 samples at every corner, 3 common modes | extracted core |
-| wakeup | 5 us | 3.70 us | ss_cold | extracted core |
-| model_agreement | 0.4 mV | 0.175 mV | 20 samples at tt | model against extracted core |
+| quiescent_current | 6 uA | 5.33 uA (output low), 5.21 uA (output high) | tt, both output states | extracted core |
+| delay | 3 us | 0.80 us (falling edge, ss_hot) | every corner, both edges | extracted core |
+| offset_untrimmed | 10 mV either sign | -3.03 to +4.35 mV | 20 samples at tt, ss_cold, ff_hot, 27 C | extracted core |
+| offset_trimmed | 1.5 mV | 0.37 mV | 20 samples at tt | extracted core |
+| offset_trimmed_corners | 5 mV | 1.61 mV | 20 samples at every corner, 3 common modes | extracted core |
+| wakeup | 5 us | 3.78 us | ss_cold | extracted core |
+| model_agreement | 0.4 mV | 0.142 mV | 20 samples at tt | model against extracted core |
 | function_typical, function_corners | 0 errors | 0 | tt, every corner | extracted core |
-| servo_stability | at least 45 degrees | 63.0 degrees | every corner | extracted core |
+| servo_stability | at least 45 degrees | 61.7 degrees (ss_cold) | every corner | extracted core |
 | logic_bench | 0 failures | 0 | Icarus, 3042 model cases | RTL and model |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL |
 | logic_route | 0 violations | 0 | stock OpenROAD flow, sky130hd | routed logic |
-| logic_setup_slack, logic_hold_slack | at least 0 ns | 159997.4 ns, 0.154 ns | slow and fast Liberty, 5 % derate | routed logic |
-| delay_stretch (stretch) | 1.5 us | missed, 2.66 us | every corner; missed on the falling edge at tt, ss_hot and ff_hot | extracted core |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | 1.6e5 ns, 0.154 ns | slow and fast Liberty, 5 % derate | routed logic |
+| delay_stretch (stretch) | 1.5 us | 0.80 us | every corner, both edges | extracted core |
 | trim_yield (stretch) | at least 99 % | 100 % | 1000 draws at tt | model |
-| core_area (reported) | none | 51743 um2 | bounding box | layout |
-| trim_step | 0.65 to 0.85 mV | 0.722 to 0.798 mV | 20 samples at tt | extracted core alone |
-| trim_step_corners (project row) | 0.65 to 0.85 mV | 0.705 to 0.818 mV | 20 samples at ss_cold and ff_hot | extracted core alone |
-| trim_step_process (project row) | 0.69 to 0.81 mV | 0.732 to 0.768 mV | tt, ss_cold, ff_hot at 1.8 V and 27 C, no mismatch | extracted core alone |
-| wakeup_trimmed (project row) | 5 us | 4.58 us | 20 samples at tt and ss_cold, codes 0 and 31 at 5 mV | extracted core |
-| dac_line_settled (project row) | 4 mV | 1.84 mV | 20 samples at tt and ss_cold | extracted core |
+| core_area (reported) | none | 52764 um2 | bounding box | layout |
+| trim_step | 0.65 to 0.85 mV | 0.688 to 0.783 mV | 20 samples at tt | extracted core alone |
+| trim_step_corners (project row) | 0.65 to 0.85 mV | 0.671 to 0.804 mV | 20 samples at ss_cold and ff_hot | extracted core alone |
+| trim_step_process (project row) | 0.69 to 0.81 mV | 0.729 to 0.767 mV | tt, ss_cold, ff_hot at 1.8 V and 27 C, no mismatch | extracted core alone |
+| wakeup_trimmed (project row) | 5 us | 4.61 us | 20 samples at tt and ss_cold, codes 0 and 31 at 5 mV | extracted core |
+| dac_line_settled (project row) | 4 mV | 1.85 mV | 20 samples at tt and ss_cold | extracted core |
 | sys_offset_mv (project row) | 0.5 mV either sign | within 0.004 mV (the bisection's resolution) | every corner at 1.62 and 1.98 V, -40 and 85 C, five common modes | extracted core |
-| fold_gain (project row) | at least 1000 | 2649 | as sys_offset_mv | extracted core |
-| mirror_margin_mv (project row) | at least 50 mV | 65.0 mV | as sys_offset_mv | extracted core |
-| input_noise (project row) | 150 uV rms | 29.6 uV (ff_hot), 24.5 uV at tt | every corner, estimate from .noise | extracted core |
+| fold_gain (project row) | at least 1000 | 2982 | as sys_offset_mv | extracted core |
+| mirror_margin_mv (project row) | at least 50 mV | 66.8 mV | as sys_offset_mv | extracted core |
+| no_hysteresis (project row) | 0.02 mV either sign | -0.001 to 0.019 mV | 20 samples at every corner in this run, 5 in the final commit's CI | extracted core |
+| dac_range (project row) | 5 % of 16 steps | 1.59 % (tt) | every corner | extracted core |
+| pd_current (project row) | 20 nA | 1.72 nA (ff_hot), 0.41 nA at tt | every corner, codes 0 and 31 | extracted core |
+| input_noise (project row) | 150 uV rms | 30.0 uV (ff_hot), 24.6 uV at tt | every corner, estimate from .noise | extracted core |
+
+The delay at 10 mV is 0.65 us at tt on both edges and 0.80 us at worst
+(falling edge, ss_hot), against 1.99 us and 2.66 us before the DAC's
+outputs were cascoded. The no_hysteresis figure moves in steps of the fine
+sweep's 20 uV, and 0.019 mV is one step.
 
 The common_mode bench has no row, and probes devices by their schematic
 names, so it runs on the schematic core
 (`signoff sim signoff/comparator.toml common_mode --corner tt --schematic`).
 At tt its 50/50 point is 0.894 V, the NMOS share at 0.9 V 0.53, at least
 99 % of the tail reaches a pair, and gm_total spreads by 20.1 % across the
-input range, against the plan's 15 %.
+input range, against the plan's 15 % (run on commit 1a0424c, whose input
+stage is the same).
 
 Rows and parts not met or not built are listed, with their reasons, in
-`signoff/pending`, which CI prints. The comparator's run ends in SIGNOFF
-OPEN because one planted fault, pmos_pair_swapped, edits the schematic of
-cmp_input, which the rows no longer simulate, so it is not caught. The
-core's run ends in SIGNOFF PASS.
+`signoff/pending`, which CI prints. It holds only the gm spread, which is
+no row.
 
 ## 4 Sign-off
 
@@ -167,8 +176,10 @@ the machine image.
 | `make` | builds the d_cosim library and the gm/ID tables, and runs every bench at tt without mismatch, printing its figures and rows; it judges nothing |
 | `make test` | runs pytest, the Icarus benches of the state machine and `signoff run` on each configuration |
 
-`.ci/run` installs the system and Python packages that these use (gdstk
-among them, for the layout) and calls `make test`. `make gds` draws the
+`make` and `make test` first install the Python packages of
+`requirements.txt` (gdstk among them, for the layout), which takes seconds
+once they are there. `.ci/run` also installs the system packages and calls
+`make test`. `make gds` draws the
 core and `make plot` renews its picture. `make flow` takes the state
 machine through the stock OpenROAD flow on sky130hd into `build/flow`, in
 about a minute, and prints the routing violations and the worst setup and
@@ -186,6 +197,10 @@ not, each with the commands that made it.
 | `make long-record` | `doc/long_record.rst`: offset before trim over 200 samples and after trim over 100, at tt, ss_cold and ff_hot. Run on commit 5fe7177, its two `signoff sim` commands in one clone, partly side by side (6380 s with eight jobs and 3232 s with three), and the record was written from their values. Offset before trim: sigma 1.43 to 1.88 mV, worst 5.27 mV (ff_hot). After trim at the trim condition: worst 0.38 mV; across corners and common modes: worst 2.21 mV. No sample misses a limit where its row applies |
 | `make crossings` | `doc/crossings_record.rst`: the shortest bench of each block at the crossings of the ranges (slow and cold at 1.98 V, fast and cold, fast and hot at 1.62 V, sf and fs, the passives' opposite corners), a 0.2 us PD pulse, and the trim step at sf and fs. Run on commit 5fe7177 (1218 s on three cores). Every row is met but the stretch delay, which reaches 2.73 us at sf, 85 C and 1.98 V, where delay itself is met with 0.27 us to spare. The trim step at sf and fs lies within 0.721 to 0.813 mV over 40 samples |
 
+The long record and the crossings record were made on commit 5fe7177, before
+the DAC's outputs were cascoded, and have not been run again on this
+version.
+
 The production trim procedure is `doc/trim_procedure.rst`. The
 datasheet's plots are in `doc/plots/`, where `doc/plots/README.rst` names
 the run behind each one. `make plots` draws every PNG but the wake-up
@@ -200,21 +215,19 @@ corner, from that run's values. `make source-impedance` runs the trim search thr
 for the procedure's limit on the tester's source impedance (about 15
 minutes on two cores).
 
-A whole run of `.ci/run` on a fresh clone of commit 5fe7177 took 1788 s on
-8 cores with nothing else running, and ended with rc 0, the comparator in
-SIGNOFF OPEN and the core in SIGNOFF PASS. That is 12 s inside the half
-hour that CI is allowed. The comparator's rows took 1465 s of it, and the
-offset bench alone used about 40 % of their CPU time, because every point
-of its DC sweeps fell back to gmin stepping. Its sweeps, and the delay
-bench's trip search, now run in ngspice's own dc mode and keep their state
-(design failure 22), which took one offset run at tt without mismatch from
-70 s to 10 s of CPU and one delay run from 55 s to 20 s (`signoff sim
-signoff/comparator.toml offset --corner tt --samples 0`, and the same for
-delay). The project row no_hysteresis adds 80 offset runs of about 5 s
-each. CI has not been timed again since. An earlier version, with half
-the DAC's unit cells, took 1471 s. A second run, of commit 5221970
-(5fe7177 plus documents and a generator clean-up that writes the same
-netlist), ended the same way with rc 0 but took 1951 s, over the half
-hour, so the CI time is not yet reliably inside its limit. A two-core run, `SIGNOFF_FLAGS="-j 2" taskset -c 0,1 bash
-.ci/run`, took 1709 s on an earlier version and was not repeated on this
-one.
+CI was timed on this machine, which has 8 cores, with fresh clones and an
+empty HOME, as below. The target is 20 minutes on 8 cores, and CI's own
+limit is two hours.
+
+| Run | Commit | Cores | Time | Result |
+|---|---|---|---|---|
+| `bash .ci/run` | bbad145 | 8, nothing beside it | 1360 s | failed: 7 offset runs stopped on the fall-back gate, since mended (design failure 22); no_hysteresis then ran at tt alone |
+| `SIGNOFF_FLAGS="-j 6" taskset -c 2-7 bash .ci/run` | f827d95 | 6, beside a two-core run that was later stopped | 2456 s | rc 0, both configurations SIGNOFF PASS; the faults took 633 s of it, because positive_feedback reran no_hysteresis over 20 samples at four corners |
+| CI2_ROW
+
+The 20-minute target is therefore missed. One offset run at tt without
+mismatch now takes 10.0 s of CPU against 70 s before its sweeps kept their
+state (`signoff sim signoff/comparator.toml offset --corner tt --samples 0`,
+design failure 22), and the delay bench's run 20 s against 55 s. The
+largest costs are now wakeup_trimmed (about 46 s of CPU a run, 40 runs)
+and the offset map's bisections (about 45 s a run, 16 runs).
