@@ -112,9 +112,10 @@ signoff/pending.
      - CI time on two cores exceeds its limit with 20 uV sweeps throughout.
      - serious
      - Coarse then fine sweeps (1 mV, then 20 uV over 1 mV).
-     - Whole CI run timed on a fresh clone: 548 s on 8 cores, and 1709 s
-       with -j 2 on two cores (taskset -c 0,1).
-     - covered
+     - Whole CI run timed on a fresh clone (the README, section 5):
+       2456 s on six cores for commit f827d95.
+     - covered for the two-hour limit; the 20-minute target on 8 cores
+       is missed
    * - DR-11
      - Two stacked diodes do not fit 1.62 V at ss_cold.
      - minor
@@ -257,8 +258,9 @@ Status "covered" means that the named row runs in CI and is met.
      - A long mismatch record outside CI.
      - ``make long-record``: offset over 200 samples and trim over 100 at
        tt, ss_cold and ff_hot, written to the long mismatch record.
-     - open: the target is written, and its first run was stopped before
-       it ended, so no record stands
+     - covered on commit 5fe7177 (offset before trim worst 5.27 mV,
+       after trim 2.21 mV); not run again since the DAC's outputs were
+       cascoded
    * - DR-21
      - A start that changes near a clock edge can start some flops and not
        others.
@@ -278,10 +280,10 @@ Status "covered" means that the named row runs in CI and is met.
      - A first stage at the mirror's density slows the falling edge.
      - serious
      - A 2/0.5 pair with 1 um2 on OUTS, trip within 42 mV of X.
-     - delay row (met); delay_stretch is missed on the extracted core at tt,
-       ss_hot and ff_hot (falling edge up to 2.35 us), see the design
-       failure notes.
-     - covered for delay; stretch row missed
+     - delay and delay_stretch rows (0.80 us worst, falling edge at
+       ss_hot, CI run of f827d95), after the DAC's outputs were cascoded
+       (DR-29).
+     - covered
    * - DR-24
      - The fast start settles DL to a replica's level, off the reference's
        own by 5 mV sigma, and the servo's stability was never shown.
