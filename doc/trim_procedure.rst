@@ -33,7 +33,8 @@ no DC current in the kit's models, so a source impedance acts only through
 the settling of the inputs against their own capacitance during each
 trial. The trim testbench was run again with 10 MOhm and 100 MOhm on each
 input, with the results in the table below (20 mismatch samples at tt,
-``make source-impedance``).
+``make source-impedance``, run on commit 5fe7177, before the DAC's outputs
+were cascoded, and not run again since).
 
 =============  ======================  ====================  ===================
 Source         Codes against 1 kOhm    Offset after trim     Largest offset over
@@ -61,16 +62,16 @@ a power-up with PD low only when the ramp ends within the length of its
 timers. Once VDD has settled at 1.8 V, PD is lowered.
 
 The part must be awake before the search takes its first answer. The rows
-in the table below bound the wake-up time, so start must not rise until PD
+in the table below (CI run of commit f827d95) bound the wake-up time, so start must not rise until PD
 has been low for 5 us, the specification's wake-up limit.
 
 ==================  ===========================================  ==========  ======
 Row                 Condition                                    Worst       Limit
 ==================  ===========================================  ==========  ======
-wakeup              20 mV overdrive, ss_cold                     3.70 us     5 us
-wakeup_trimmed      5 mV, codes 0 and 31, 20 samples at tt and   4.58 us     5 us
+wakeup              20 mV overdrive, ss_cold                     3.78 us     5 us
+wakeup_trimmed      5 mV, codes 0 and 31, 20 samples at tt and   4.61 us     5 us
                     ss_cold
-dac_line_settled    DAC line 5 us after PD falls, 20 samples     1.84 mV     4 mV
+dac_line_settled    DAC line 5 us after PD falls, 20 samples     1.85 mV     4 mV
                     at tt and ss_cold
 ==================  ===========================================  ==========  ======
 
