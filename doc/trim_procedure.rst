@@ -62,8 +62,9 @@ a power-up with PD low only when the ramp ends within the length of its
 timers. Once VDD has settled at 1.8 V, PD is lowered.
 
 The part must be awake before the search takes its first answer. The rows
-in the table below (CI run of commit f827d95) bound the wake-up time, so start must not rise until PD
-has been low for 5 us, the specification's wake-up limit.
+in the table below (CI run of commit f827d95) bound the wake-up time, so
+start must not rise until PD has been low for 5 us, the specification's
+wake-up limit.
 
 ==================  ===========================================  ==========  ======
 Row                 Condition                                    Worst       Limit
