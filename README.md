@@ -150,8 +150,10 @@ input range, against the plan's 15 % (run on commit 1a0424c, whose input
 stage is the same).
 
 Rows and parts not met or not built are listed, with their reasons, in
-`signoff/pending`, which CI prints. It holds only the gm spread, which is
-no row.
+`signoff/pending`, which CI prints. None of them is a row of the
+configurations: the gm spread across the input range, the fold's cascodes
+that still leave saturation after a large overdrive, the nodes left
+undriven in power-down or while the servo is off, and the CI time.
 
 ## 4 Sign-off
 
