@@ -529,22 +529,23 @@ signoff/comparator.toml overdrive --corner tt,ss_cold,ss_hot,ff_hot
      - 20
      - 50
    * - Rising (us)
-     - 3.25
-     - 1.80
-     - 1.18
-     - 0.81
-     - 0.54
+     - 1.64
+     - 0.95
+     - 0.65
+     - 0.50
+     - 0.38
    * - Falling (us)
-     - 5.82
-     - 3.19
-     - 1.99
-     - 1.24
-     - 0.69
+     - 1.85
+     - 1.01
+     - 0.66
+     - 0.46
+     - 0.33
 
-The fit gives t0 = 0.456 us and q = 6.19 mV us on the rising edge, and
-t0 = 0.510 us and q = 12.23 mV us on the falling edge, within 13.9 % of
-every point. The delay at every corner is plotted below with its fit, which
-is within 14.4 % of every point at every corner (same run).
+The fit gives t0 = 0.347 us and q = 2.77 mV us on the rising edge, and
+t0 = 0.278 us and q = 3.39 mV us on the falling edge, within 6.9 % of
+every point at tt. The delay at every corner is plotted below with its
+fit, which is within 9.5 % of every point at every corner (same run, on
+commit f827d95).
 
 .. figure:: plots/overdrive.png
    :width: 80 %

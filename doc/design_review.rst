@@ -386,8 +386,9 @@ core was drawn. The cases below were found while building them. Status
      - covered
    * - M-4
      - tpd = t0 + q / Vod fits the delay from 2 mV to 50 mV only to
-       within 13.8 % at tt, so the delay does not follow 1 / Vod over
-       the whole range.
+       within 6.9 % at tt and 9.5 % at worst (overdrive bench on commit
+       f827d95; 13.8 % at tt before the DAC's outputs were cascoded), so
+       the delay does not follow 1 / Vod over the whole range.
      - minor
      - The model's delay is given with its fit error and is never a
        row's figure.

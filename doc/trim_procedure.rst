@@ -169,8 +169,8 @@ INP - INN      OUT
 A part that passes both has a trimmed offset within the specification's
 1.5 mV at the trim condition. The overdrive bench's fit puts the delay at
 1 mV overdrive, which a part trimmed to 0.5 mV sees in the check, near
-12.7 us at tt and at most 17.2 us at any corner (``make
-overdrive-delay``). That is well within the clock period, although 1 mV
+3.7 us at tt and at most 4.8 us at any corner (``make overdrive-delay`` on
+commit f827d95). That is well within the clock period, although 1 mV
 lies below the fit's range of 2 mV to 50 mV.
 
 6 Rejects
