@@ -408,9 +408,9 @@ tail has settled (HOLD).
      - 1.48 mV worst (fs, 85 C, 1.98 V)
      - crossings record, run on commit 5fe7177
    * - DL after a 2 us supply ramp with PD low, tt / ss_cold
-     - 0.77 / 1.86 mV
+     - 1.47 / 2.25 mV
      - extracted core, ``signoff sim signoff/comparator.toml powerup
-       --corner tt,ss_cold --samples 0``
+       --corner tt,ss_cold --samples 0`` on commit f827d95
 
 .. figure:: plots/wakeup_wave.png
    :width: 80 %

@@ -146,8 +146,7 @@ names, so it runs on the schematic core
 (`signoff sim signoff/comparator.toml common_mode --corner tt --schematic`).
 At tt its 50/50 point is 0.894 V, the NMOS share at 0.9 V 0.53, at least
 99 % of the tail reaches a pair, and gm_total spreads by 20.1 % across the
-input range, against the plan's 15 % (run on commit 1a0424c, whose input
-stage is the same).
+input range, against the plan's 15 % (run on commit f827d95).
 
 Rows and parts not met or not built are listed, with their reasons, in
 `signoff/pending`, which CI prints. None of them is a row of the
