@@ -319,9 +319,9 @@ Status "covered" means that the named row runs in CI and is met.
      - Timers held at VSS by PD and charged from VBT, so a power-up starts
        them too. A supply ramp slower than the timers still leaves DL off,
        so PD must be high while VDD ramps.
-     - powerup bench (2 us ramp: 1.47 mV at tt, 2.25 mV at ss_cold on commit f827d95, ``signoff
-       sim signoff/comparator.toml powerup --corner tt,ss_cold --samples 0``); the
-       crossings record.
+     - powerup bench (2 us ramp: 1.47 mV at tt, 2.25 mV at ss_cold on
+       commit f827d95, ``signoff sim signoff/comparator.toml powerup
+       --corner tt,ss_cold --samples 0``); the crossings record.
      - covered for a 2 us ramp; PD high required for slower ramps
    * - DR-28
      - The step's drift with temperature at ss is -18.5 % at -40 C.
