@@ -197,14 +197,14 @@ of 10 mV either side ends on a code from 3 to 29.
 
 The trim testbench runs the procedure of section 3 on the extracted core,
 with its inputs through 1 kOhm. Its results over 20 mismatch samples at tt
-(``make trim-offsets``) are given in the table below.
+(``make trim-offsets`` on commit f827d95) are given in the table below.
 
 =========================================  ===================
 Figure                                     Result
 =========================================  ===================
-Codes found                                11 to 19
-Offset after trim at 0.9 V                 0.01 to 0.35 mV
-Largest offset over 0.1 V, 0.9 V, 1.7 V    0.05 to 1.65 mV
+Codes found                                13 to 21
+Offset after trim at 0.9 V                 0.01 to 0.37 mV
+Largest offset over 0.1 V, 0.9 V, 1.7 V    0.11 to 1.25 mV
 =========================================  ===================
 
 The distribution of these offsets is plotted in the datasheet's trimmed
