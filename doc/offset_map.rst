@@ -29,10 +29,10 @@ temperature and common mode.
 =======  =================  ====================  ==========  =================  ========================  ===========================
 Corner   Least offset (mV)  Greatest offset (mV)  Least gain  Least margin (mV)  Trip above X, least (mV)  Trip above X, greatest (mV)
 =======  =================  ====================  ==========  =================  ========================  ===========================
-tt       -0.004             +0.004                2761        73                 -45                       +32
-ss_cold  -0.004             +0.004                2757        65                 -43                       +39
-ss_hot   -0.004             +0.004                2757        65                 -43                       +39
-ff_hot   -0.004             +0.004                2649        70                 -45                       +35
+tt       +0.004             +0.004                3053        75                 +9                        +42
+ss_cold  +0.004             +0.004                2982        67                 +8                        +40
+ss_hot   +0.004             +0.004                2982        67                 +8                        +40
+ff_hot   +0.004             +0.004                3016        77                 +8                        +44
 =======  =================  ====================  ==========  =================  ========================  ===========================
 
 3 Verdict
@@ -40,5 +40,5 @@ ff_hot   -0.004             +0.004                2649        70                
 
 Every point meets the project limits: offset within -0.5 mV to 0.5 mV,
 fold gain at least 1000 and margin at least 50 mV. The least margin is
-65.0 mV at ss_cold, 1.62 V, -40 C, 0.1 V common mode, and the least gain
-is 2649 at ff_hot, 1.62 V, -40 C, 0.3 V common mode.
+66.8 mV at ss_cold, 1.62 V, -40 C, 0.1 V common mode, and the least gain
+is 2982 at ss_cold, 1.62 V, -40 C, 0.3 V common mode.

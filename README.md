@@ -194,7 +194,7 @@ not, each with the commands that made it.
 
 | Command | Record |
 |---|---|
-| `make offset-map` | `doc/offset_map.rst` and `doc/offset_map.csv`: offset at code 16, the summing stage's gain and its sources' margin over 0.1 V to VDD - 0.1 V, 1.62 to 1.98 V and -40 to 85 C at the four corners, on the extracted core. Run on commit 5fe7177 (408 s on three cores). Every point is within the bisection's 7.8 uV, the least gain is 2649 and the least margin 65.0 mV |
+| `make offset-map` | `doc/offset_map.rst` and `doc/offset_map.csv`: offset at code 16, the summing stage's gain and its sources' margin over 0.1 V to VDD - 0.1 V, 1.62 to 1.98 V and -40 to 85 C at the four corners, on the extracted core. Run on commit f827d95 with two jobs, beside a CI run. Every point is within the bisection's 7.8 uV, the least gain is 2982 and the least margin 66.8 mV |
 | `make long-record` | `doc/long_record.rst`: offset before trim over 200 samples and after trim over 100, at tt, ss_cold and ff_hot. Run on commit 5fe7177, its two `signoff sim` commands in one clone, partly side by side (6380 s with eight jobs and 3232 s with three), and the record was written from their values. Offset before trim: sigma 1.43 to 1.88 mV, worst 5.27 mV (ff_hot). After trim at the trim condition: worst 0.38 mV; across corners and common modes: worst 2.21 mV. No sample misses a limit where its row applies |
 | `make crossings` | `doc/crossings_record.rst`: the shortest bench of each block at the crossings of the ranges (slow and cold at 1.98 V, fast and cold, fast and hot at 1.62 V, sf and fs, the passives' opposite corners), a 0.2 us PD pulse, and the trim step at sf and fs. Run on commit 5fe7177 (1218 s on three cores). Every row is met but the stretch delay, which reaches 2.73 us at sf, 85 C and 1.98 V, where delay itself is met with 0.27 us to spare. The trim step at sf and fs lies within 0.721 to 0.813 mV over 40 samples |
 
