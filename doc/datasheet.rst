@@ -284,7 +284,8 @@ without a limit.
      - 1.99 mV
 
 The offset at code 16 without mismatch over the input range, at each
-corner, supply and temperature, is plotted below (``make offset-map``).
+corner, supply and temperature, is plotted below (``make offset-map`` on
+commit f827d95).
 
 .. figure:: plots/offset_map.png
    :width: 80 %
