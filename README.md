@@ -224,7 +224,8 @@ limit is two hours.
 |---|---|---|---|---|
 | `bash .ci/run` | bbad145 | 8, nothing beside it | 1360 s | failed: 7 offset runs stopped on the fall-back gate, since mended (design failure 22); no_hysteresis then ran at tt alone |
 | `SIGNOFF_FLAGS="-j 6" taskset -c 2-7 bash .ci/run` | f827d95 | 6, beside a two-core run that was later stopped | 2456 s | rc 0, both configurations SIGNOFF PASS; the faults took 633 s of it, because positive_feedback reran no_hysteresis over 20 samples at four corners |
-| CI2_ROW
+| `SIGNOFF_FLAGS="-j 6" taskset -c 2-7 bash .ci/run` | 38fbd09 | 6, beside the two-core run below and the offset map, overdrive and trim-offset runs | 2579 s | rc 0, both configurations SIGNOFF PASS, 379 tests passed |
+| `SIGNOFF_FLAGS="-j 2" taskset -c 0,1 bash .ci/run` | 38fbd09 | 2 | not finished | started at 13:54 UTC and still in the comparator's rows at 14:45 (over 3000 s), when the session had to stop timing it; the two-hour limit is not shown to hold on two cores |
 
 The 20-minute target is therefore missed. One offset run at tt without
 mismatch now takes 10.0 s of CPU against 70 s before its sweeps kept their
