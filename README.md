@@ -225,9 +225,10 @@ limit is two hours.
 | `bash .ci/run` | bbad145 | 8, nothing beside it | 1360 s | failed: 7 offset runs stopped on the fall-back gate, since mended (design failure 22); no_hysteresis then ran at tt alone |
 | `SIGNOFF_FLAGS="-j 6" taskset -c 2-7 bash .ci/run` | f827d95 | 6, beside a two-core run that was later stopped | 2456 s | rc 0, both configurations SIGNOFF PASS; the faults took 633 s of it, because positive_feedback reran no_hysteresis over 20 samples at four corners |
 | `SIGNOFF_FLAGS="-j 6" taskset -c 2-7 bash .ci/run` | 38fbd09 | 6, beside the two-core run below and the offset map, overdrive and trim-offset runs | 2579 s | rc 0, both configurations SIGNOFF PASS, 379 tests passed |
-| `SIGNOFF_FLAGS="-j 2" taskset -c 0,1 bash .ci/run` | 38fbd09 | 2 | not finished | started at 13:54 UTC and still in the comparator's rows at 14:45 (over 3000 s), when the session had to stop timing it; the two-hour limit is not shown to hold on two cores |
+| `SIGNOFF_FLAGS="-j 2" taskset -c 0,1 bash .ci/run` | 38fbd09 | 2 | not finished | started at 13:54 UTC and stopped after about 3000 s, still in the comparator's rows (wakeup_trimmed had begun), to leave the machine to the eight-core run below; the two-hour limit is not shown to hold on two cores |
+| `bash .ci/run` | 9ca187e | 8, nothing beside it | 1567 s | rc 0, both configurations SIGNOFF PASS (the comparator's rows 1159 s, its faults 87 s) |
 
-The 20-minute target is therefore missed. One offset run at tt without
+The 20-minute target on 8 cores is therefore missed, by about 370 s. One offset run at tt without
 mismatch now takes 10.0 s of CPU against 70 s before its sweeps kept their
 state (`signoff sim signoff/comparator.toml offset --corner tt --samples 0`,
 design failure 22), and the delay bench's run 20 s against 55 s. The
