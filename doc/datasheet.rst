@@ -103,7 +103,8 @@ The top subcircuit ``comparator`` has the ports below, in this order.
      - 1 uA bias current, sunk by the macro
    * - PD
      - input
-     - power-down, active high. OUT is low and every branch is off.
+     - power-down, active high. OUT is low and every branch is off. OUT
+       is valid 5 us after PD falls.
    * - TRIM4 .. TRIM0
      - input
      - offset-binary trim code, 16 gives no correction
@@ -365,7 +366,9 @@ The step drifts with temperature by about -28 % at -40 C and +28 % at 85 C,
 because the unit current follows IBIAS while the pairs' gm falls with
 temperature. A part trimmed 5 codes from 16 therefore moves by about
 1.05 mV at either temperature end. The trimmed offset at every corner and
-common mode stays within 1.61 mV (CI row offset_trimmed_corners).
+common mode stays within 1.61 mV over the 20 samples of CI row
+offset_trimmed_corners. The long mismatch record of section 5 reaches
+2.21 mV.
 
 7 Power-down and wake-up
 ------------------------
@@ -380,7 +383,9 @@ longer, because at 0.15 um such a device leaked up to 52 nA at ff_hot.
 When PD falls, the bias lines charge, the DAC line's fast start brings DL
 to its level (phase A from a replica stack, then a follower servo on the
 reference units), and OUTS is held at X by a transmission gate until the
-tail has settled (HOLD).
+tail has settled (HOLD). OUT is valid only once the wake-up time has
+passed after PD falls. Before then it can toggle whatever the input, so it
+must be ignored for 5 us after PD falls.
 
 .. list-table::
    :header-rows: 1
@@ -608,6 +613,10 @@ The figures below miss a target, or are met only under a condition.
      - the swing limiter's clamps are kept weak, because wider clamps cut
        the summing stage's gain at 85 C, so one cascode still leaves
        saturation after a large overdrive. The delay rows are met.
+   * - OUT during wake-up
+     - toggles before its valid time, whatever the input (design review
+       DR-33)
+     - ignore OUT for 5 us after PD falls
    * - Undriven nodes
      - DAC cascode sources, bit lines and search unit drain in
        power-down; the servo's idle nodes while it is off

@@ -80,7 +80,7 @@ below, in this order.
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 | INP, INN | input | 0.1 V to VDD - 0.1 V |
 | IBIAS | input | 1 uA reference current, sunk by the macro |
-| PD | input | power-down, active high; OUT is held low and every branch is off |
+| PD | input | power-down, active high; OUT is held low and every branch is off. OUT is valid 5 us after PD falls |
 | TRIM4 .. TRIM0 | input | offset-binary trim code, 16 gives zero correction |
 | SEARCH | input | high during the trim search, adds half a step |
 | OUT | output | high when INP is above INN |
